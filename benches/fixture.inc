@@ -1,0 +1,22 @@
+* -----------------------------------------------------------------------------
+* fixture.inc  Photodiode, tuning current and loads of the TIA
+* -----------------------------------------------------------------------------
+.param idc=0 itune=0.25u
+
+* tuning current, drawn from the supply
+* The source loses its current below 0.2 V of headroom, as a mirror output
+* would, so that a supply ramp from 0 V does not force the node.
+Btune   vdd    itune  i = {itune} * tanh(max(v(vdd, itune), 0) / 0.1)
+
+* photodiode: 5 pF with its junction, current source set by the deck
+* A plain junction model clamps in as a real photodiode would, and adds
+* about 0.12 pF at 1.3 V of reverse bias. Without any junction capacitance,
+* and with the kit's antenna diode, supply-ramp transients stalled.
+Cpd     in     0      5p
+Dpd     0      in     photodiode
+.model photodiode d (is=1e-16 n=1.0 cjo=0.2p)
+
+* device under test and its loads
+Xdut    vdd 0 in itune out outdc tia
+Cout    out    0      5p
+Coutdc  outdc  0      2p

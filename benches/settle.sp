@@ -1,0 +1,33 @@
+* eletia settling bench
+* -----------------------------------------------------------------------------
+* settle.sp  Output error 5 ms after a 0 to 1 uA photocurrent step
+* -----------------------------------------------------------------------------
+.include ../build/xschem/tia.spice
+.include fixture.inc
+.include nodeset.inc
+
+.param step=100u edge=10u low=0 high=1u stop=7m
+.csparam step={step} stop={stop}
+
+Vdd     vdd    0      {vdd}
+Iph     in     0      pwl(0 {low} {step} {low} {step+edge} {high})
+
+.option method=gear reltol=1e-4
+.save v(out) v(in) v(xdut.vin) v(xdut.vint) v(xdut.vmid) v(outdc)
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata params.data step
+
+* fine steps over the edge, coarse over the tail
+tran 20n $&stop 0 2u
+let out  = v(out)
+let in   = v(in)
+let vin  = v(xdut.vin)
+let vint = v(xdut.vint)
+let vmid = v(xdut.vmid)
+let outdc = v(outdc)
+linearize out in vin vint vmid outdc
+wrdata tran.data out in vin vint vmid outdc
+.endc
+.end

@@ -1,0 +1,66 @@
+* eletia differentiator loop stability bench
+* -----------------------------------------------------------------------------
+* stab_differentiator.sp  Loop gain of the differentiator opamp
+* -----------------------------------------------------------------------------
+* The blocks are wired as in the top level, with the differentiator opened into
+* its opamp and feedback network and the probe at the opamp output.
+.include ../build/xschem/tia.spice
+
+.param idc=0 itune=0.25u
+
+Vdd     vdd    0      {vdd}
+Btune   vdd    itune  i = {itune} * tanh(max(v(vdd, itune), 0) / 0.1)
+Iph     in     0      {idc}
+Cpd     in     0      5p
+Dpd     0      in     photodiode
+.model photodiode d (is=1e-16 n=1.0 cjo=0.2p)
+
+* top level with the probe in out
+Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo bias
+Xota    vdd 0 vin in vint nb_ota ota_int
+XCi     vint in cap_cmim w=31.6u l=31.6u m=1
+Xdopamp vdd 0 vmid sum a nb_diff diff_amp_opamp
+Vprobe  out    a      dc 0 ac 0
+Iprobe  0      a      dc 0 ac 0
+Xdnet   vint sum out 0 diff_amp_feedback
+Xservo  vdd 0 vint vmid outdc nb_servo itune servo_filter
+Xmepr   vdd 0 in outdc itune mepr
+Cout    out    0      5p
+Coutdc  outdc  0      2p
+
+.include nodeset_blocks.inc
+.nodeset v(xservo.x)={vdd/2} v(xservo.u)={vdd/2}
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+op
+let in   = v(in)
+let vin  = v(vin)
+let vint = v(vint)
+let vmid = v(vmid)
+wrdata op.data in vin vint vmid
+
+* voltage injection
+alter @Vprobe[acmag] = 1
+alter @Iprobe[acmag] = 0
+ac dec 20 1k 1g
+let tv = -v(a)/v(out)
+
+* current injection
+alter @Vprobe[acmag] = 0
+alter @Iprobe[acmag] = 1
+ac dec 20 1k 1g
+let ib = -i(Vprobe)
+let ti = (1 - ib)/ib
+
+* combined
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let re = real(t)
+let im = imag(t)
+wrdata loop_differentiator.data re im
+.endc
+.end

@@ -1,0 +1,90 @@
+* eletia servo amplifier stability bench
+* -----------------------------------------------------------------------------
+* stab_servo.sp  Loop gains of the servo inverter and integrator
+* -----------------------------------------------------------------------------
+* The blocks are wired as in the top level, with the servo filter opened into its
+* network and two amplifiers, and one probe at each amplifier output. The
+* probes are measured one at a time.
+.include ../build/xschem/tia.spice
+
+.param idc=0 itune=0.25u
+
+Vdd     vdd    0      {vdd}
+Btune   vdd    itune  i = {itune} * tanh(max(v(vdd, itune), 0) / 0.1)
+Iph     in     0      {idc}
+Cpd     in     0      5p
+Dpd     0      in     photodiode
+.model photodiode d (is=1e-16 n=1.0 cjo=0.2p)
+
+* top level with the probes in u and outdc
+Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo bias
+Xota    vdd 0 vin in vint nb_ota ota_int
+XCi     vint in cap_cmim w=31.6u l=31.6u m=1
+Xdiff   vdd 0 vint vmid out nb_diff diff_amp
+Xsnet   0 vint n1 u x outdc itune servo_network
+Xsinv   vdd 0 vmid n1 ua nb_servo servo_opamp
+Vprobe_inv u ua dc 0 ac 0
+Iprobe_inv 0 ua dc 0 ac 0
+Xsint   vdd 0 vmid x oa nb_servo servo_ota
+Vprobe_int outdc oa dc 0 ac 0
+Iprobe_int 0 oa dc 0 ac 0
+Xmepr   vdd 0 in outdc itune mepr
+Cout    out    0      5p
+Coutdc  outdc  0      2p
+
+.include nodeset_blocks.inc
+.nodeset v(x)={vdd/2} v(u)={vdd/2}
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+op
+let in   = v(in)
+let vin  = v(vin)
+let vint = v(vint)
+let vmid = v(vmid)
+wrdata op.data in vin vint vmid
+
+* inv: voltage injection
+alter @Vprobe_inv[acmag] = 1
+alter @Iprobe_inv[acmag] = 0
+ac dec 20 1 1g
+let tv = -v(ua)/v(u)
+
+* inv: current injection
+alter @Vprobe_inv[acmag] = 0
+alter @Iprobe_inv[acmag] = 1
+ac dec 20 1 1g
+let ib = -i(Vprobe_inv)
+let ti = (1 - ib)/ib
+alter @Iprobe_inv[acmag] = 0
+
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let re = real(t)
+let im = imag(t)
+wrdata loop_inverter.data re im
+
+* int: voltage injection
+alter @Vprobe_int[acmag] = 1
+alter @Iprobe_int[acmag] = 0
+ac dec 20 1 1g
+let tv = -v(oa)/v(outdc)
+
+* int: current injection
+alter @Vprobe_int[acmag] = 0
+alter @Iprobe_int[acmag] = 1
+ac dec 20 1 1g
+let ib = -i(Vprobe_int)
+let ti = (1 - ib)/ib
+alter @Iprobe_int[acmag] = 0
+
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let re = real(t)
+let im = imag(t)
+wrdata loop_integrator.data re im
+
+.endc
+.end

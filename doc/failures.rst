@@ -1,0 +1,114 @@
+==================================
+eletia design failures and fixes
+==================================
+
+Each note gives what failed, why, and what the circuit or bench now does. The
+runs named are ``signoff sim signoff/eletia.toml BENCH --corner CORNER`` on the
+schematic unless a note says otherwise.
+
+1. Design failures
+==================
+
+1.1 Integrator OTA offset against the input check
+-------------------------------------------------
+The first integrator OTA used a 800u/0.5u PMOS input pair. Under mismatch its
+offset was 1.5 mV rms, and 11 of 20 samples of the ``ac`` bench at tt failed the
+operating point check that holds ``in`` within 1 mV of ``vin``. The short
+channel made the threshold follow the 3 nm length mismatch of the kit. The pair
+is now 8 units of 100u/2u per side in a common-centroid array, with 16 units of
+32u/16u as folding sinks. A follower bench over 48 seeds gives 0.20 mV rms and
+0.44 mV worst. Separate units matter, because the kit draws its width and
+length mismatch once per instance.
+
+1.2 Inverter load on the integrator output
+------------------------------------------
+With 500 kOhm for the servo inverter's input resistor, the integrator loop gain
+fell to 17 at 1 kHz. Both inverter resistors are now 2 MOhm. The larger
+resistors made a pole with the inverting input's capacitance near 0.5 MHz, and
+the inverter's phase margin dropped to 3 degrees (``stab_servo`` at tt). A
+0.5 pF lead capacitor across the feedback resistor restores 126 degrees.
+
+1.3 Operating point of the servo loop
+-------------------------------------
+With a two-stage opamp as the H(s) integrator, the dc loop through the
+integrator OTA, the inverter, Ra and the integrator had a gain near 1e9, and
+ngspice found no operating point at most corners (gmin and source stepping
+failed, and the transient fallback left the references unsettled). A bench with
+ideal parts showed the limit near a loop gain of 1e5. The integrator amplifier
+is now a single-stage OTA. Its finite dc gain moves ``vint`` by a few mV per
+volt of ``outdc``, well inside the 50 mV check. Nodesets on the MEPR chain and
+gates were also needed at the slow corner with 1 uA.
+
+1.4 Window comparator recovery
+------------------------------
+The first servo had a window comparator on ``vint`` steering a current into the
+integrator's summing node. Its pairs had no headroom with their drains on that
+node, and after a redesign with output mirrors the operating point no longer
+converged, because the comparator's off state adds a steep current source to a
+node that the dc loop must balance to picoamperes. Ra is now four tracking
+pseudo-resistor elements whose gates follow taps of the inverter's feedback
+resistor. Each element grows in conductance as exp(V / 2nUT), so with ``vint``
+pinned the four of them carry about seven times their small-signal current and
+slew ``outdc`` at about 0.4 V/ms, while near the centre they stay linear. The
+settling rows pass at every corner for both step directions.
+
+1.5 MEPR gate filter
+--------------------
+A pseudo-resistor between each gate leg and its gate gave the best noise, but
+the gate node then had teraohms to its bias and the operating point failed.
+Each leg now sinks 150 pA into a 4 pF capacitor from gate to source node, which
+filters the leg noise to about 6 nV/rtHz at 100 kHz.
+
+1.6 MEPR dead after power-up
+----------------------------
+At power-up the 4 pF gate capacitors couple each gate up with its node, so
+every element starts with no gate drive, and the 150 pA legs took about 40 ms
+to pull the gates down (power-up transient at tt, 60 ms run). A PMOS pull-down
+from the gate to ground did not help the lower elements, because it stops one
+threshold above ground. Each element now has a wake sense: a copy of the leg
+diode against a quarter-current load, an inverter and an NMOS pull-down that
+takes the gate to ground once the gate drive is 50 mV short. In use the sense
+sits at its node and the pull-down is off. The TIA now starts in 0.45 ms at tt
+and 0.34 ms at slow (``startup``, loop time).
+
+1.7 Input reference and MEPR headroom
+-------------------------------------
+The first ``vin`` was 4/11 of the supply, 1.09 V at 3.0 V. At the slow corner
+the MEPR legs need about 0.9 V below the bottom node, which left the bottom
+leg sink without headroom. ``vin`` is now 0.4 of the supply, 1.2 V at 3.0 V and
+1.44 V at 3.6 V, and the chain top stays below 2.1 V at every corner.
+
+1.8 Narrow devices in the pseudo mirror
+---------------------------------------
+A 0.2 um wide leg device carried 2.7 times less current than its width and
+length ratio gives, so the MEPR saturated below 0.25 uA. Every device of the
+pseudo mirror is now at least 1 um wide.
+
+1.9 Instance names
+------------------
+The servo's opamps ``XA1`` and ``XA2`` and the Ra elements ``Xa1`` to ``Xa16``
+shared names, since SPICE ignores case. The servo instances now have distinct
+names.
+
+2. Bench failures
+=================
+
+2.1 Photodiode junction
+-----------------------
+The kit's antenna diode as photodiode junction, and then a plain junction with
+no capacitance or with series resistance, stalled supply-ramp and step
+transients with 'timestep too small' at the diode. The bench junction now has
+0.2 pF of zero-bias capacitance (0.12 pF at the operating point, beside the
+5 pF source), and every run uses ``trtol=1``.
+
+2.2 MEPR curve from a floating node
+-----------------------------------
+Driving the MEPR alone with a current that starts at zero let the operating
+point settle with the whole chain at 0 V at -40 C. The ``mepr_alone`` bench now
+sweeps the voltage on the chain top downward from 1.3 V above ``vin``.
+
+2.3 Ideal tuning source during supply ramps
+-------------------------------------------
+An ideal tuning current forced its node while the supply was still near 0 V and
+stopped the ``power`` run. The bench source now loses its current below 0.2 V
+of headroom, as a mirror output would.

@@ -1,0 +1,209 @@
+# -----------------------------------------------------------------------------
+# post.py  Bench post-processing, prints figures for sign-off
+# -----------------------------------------------------------------------------
+"""Reads what a bench deck wrote in its run folder and prints 'name = value' lines.
+
+Usage: python3 -m eletia.post BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR, else the current folder. A failed operating
+point check, a missing file or a figure that can't be found ends the script
+with exit status 1 and prints no figure for it.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from eletia import measure
+from eletia.data import column, read_columns
+from eletia.measure import MeasureError
+
+# -----------------------------------------------------------------------------
+# Design values and operating point limits
+# -----------------------------------------------------------------------------
+
+DESIGNED_ZT     = 250e3 * 6e-12 / 1.5e-12   # Rd*Cd/Ci, Ohm
+REFERENCE_HZ    = 100e3
+IN_LIMIT_V      = 1e-3
+VINT_LIMIT_V    = 50e-3
+SETTLE_AFTER_S  = 5e-3
+
+
+def _table(folder, name, rows=2):
+    path = Path(folder, name)
+    return read_columns(path, rows), path
+
+
+def _parameter(folder, name):
+    table, path = _table(folder, "params.data", rows=1)
+    return float(column(table, name, path)[0])
+
+
+def operating_point(folder, required=True):
+    """Checks the operating point that the deck saved; returns the figures to print."""
+    table, path = _table(folder, "op.data", rows=1)
+    values = {name: float(column(table, name, path)[0]) for name in ("in", "vin", "vint", "vmid")}
+    in_error = values["in"] - values["vin"]
+    vint_error = values["vint"] - values["vmid"]
+    figures = {"op_in_mv": 1e3 * in_error, "op_vint_mv": 1e3 * vint_error}
+    problems = []
+    if abs(in_error) > IN_LIMIT_V:
+        problems.append(f"in is {1e3 * in_error:.3f} mV from vin")
+    if abs(vint_error) > VINT_LIMIT_V:
+        problems.append(f"vint is {1e3 * vint_error:.1f} mV from vmid")
+    if problems and required:
+        raise MeasureError("operating point check failed: " + ", ".join(problems))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+def ac(folder):
+    figures = operating_point(folder)
+    table, path = _table(folder, "ac.data")
+    frequency, zt = column(table, "frequency", path), column(table, "zt", path)
+    lower, upper = measure.cutoffs(frequency, zt, REFERENCE_HZ)
+    figures |= {
+        "zt_100k": measure.log_interpolate(frequency, zt, REFERENCE_HZ) / 1e6,
+        "f_high": upper / 1e6,
+        "f_low": lower / 1e3,
+        "peak": measure.peaking_db(frequency, zt, REFERENCE_HZ),
+    }
+    return figures
+
+
+def noise(folder):
+    figures = operating_point(folder)
+    table, path = _table(folder, "noise.data")
+    density = measure.spot_noise(column(table, "frequency", path), column(table, "inoise", path), REFERENCE_HZ)
+    return figures | {"in_100k": density * 1e15}
+
+
+def stability(folder):
+    """Phase margin of every loop the deck saved as loop_NAME.data; pm is the smallest."""
+    figures = {}
+    paths = sorted(Path(folder).glob("loop_*.data"))
+    if not paths:
+        raise MeasureError(f"{folder}: no loop_*.data file")
+    for path in paths:
+        table = read_columns(path)
+        arrays = [column(table, name, path) for name in ("frequency", "re", "im")]
+        name = path.stem[len("loop_"):]
+        figures["pm_" + name] = measure.phase_margin(*arrays)
+        figures["fc_" + name] = measure.unity_frequency(*arrays) / 1e6
+    figures["pm"] = min(value for key, value in figures.items() if key.startswith("pm_"))
+    return figures
+
+
+def pulse(folder):
+    table, path = _table(folder, "tran.data")
+    ratio = measure.pulse_ratio(column(table, "time", path), column(table, "out", path),
+                                _parameter(folder, "edge"), _parameter(folder, "amplitude") * DESIGNED_ZT)
+    return {"ratio": ratio}
+
+
+def settle(folder):
+    table, path = _table(folder, "tran.data")
+    time = column(table, "time", path)
+    check = _parameter(folder, "step") + SETTLE_AFTER_S
+    at = {name: float(np.interp(check, time, column(table, name, path))) for name in ("in", "vin", "vint", "vmid")}
+    in_error, vint_error = at["in"] - at["vin"], at["vint"] - at["vmid"]
+    figures = {"in_5ms_mv": 1e3 * in_error, "vint_5ms_mv": 1e3 * vint_error}
+    if abs(in_error) > IN_LIMIT_V or abs(vint_error) > VINT_LIMIT_V:
+        raise MeasureError(f"loop not recovered at 5 ms: in {1e3 * in_error:.3f} mV from vin, vint {1e3 * vint_error:.1f} mV from vmid")
+    figures["error_5ms"] = 1e3 * measure.settling_error(time, column(table, "out", path), check)
+    return figures
+
+
+def power(folder):
+    table, path = _table(folder, "tran.data")
+    time = column(table, "time", path)
+    start = _parameter(folder, "average_from")
+    return {"supply": 1e3 * measure.window_mean(time, column(table, "power", path), start, time[-1])}
+
+
+def startup(folder):
+    """Time until every bias line, vin and vmid are within tolerance of the working point.
+
+    A run from a 10 us ramp (tran.data) is timed from the start of the ramp, a
+    run from a slow ramp (slow_ramp.data) from the end of its ramp. Where the
+    run also holds in and vint, loop_time is the time until in is within 1 mV
+    of vin and vint within 50 mV of vmid, so that the whole TIA has started.
+    """
+    op, op_path = _table(folder, "op.data", rows=1)
+    tolerances = {}
+    for name in op:
+        if name.startswith("nbias"):
+            tolerances[name] = abs(float(op[name][0])) * _parameter(folder, "line_tolerance")
+        elif name in ("vin", "vmid"):
+            tolerances[name] = abs(float(op[name][0])) * _parameter(folder, "tolerance")
+    if not tolerances:
+        raise MeasureError(f"{op_path}: no bias line, vin or vmid column")
+    runs = [(run, figure) for run, figure in (("tran.data", "time"), ("slow_ramp.data", "time_slow_ramp")) if Path(folder, run).is_file()]
+    if not runs:
+        raise MeasureError(f"{folder}: neither tran.data nor slow_ramp.data")
+    figures = {}
+    for run, figure in runs:
+        table, path = _table(folder, run)
+        start = _parameter(folder, "ramp_end") if figure == "time_slow_ramp" else 0.0
+        signals = {name: column(table, name, path) for name in tolerances}
+        targets = {name: float(op[name][0]) for name in tolerances}
+        figures[figure] = 1e6 * measure.settling_time(column(table, "time", path), signals, targets, tolerances, start)
+        if "in" in table and "vint" in table:
+            errors = {"in": table["in"] - column(table, "vin", path), "vint": table["vint"] - column(table, "vmid", path)}
+            limits = {"in": IN_LIMIT_V, "vint": VINT_LIMIT_V}
+            figures["loop_" + figure] = 1e6 * measure.settling_time(column(table, "time", path), errors, {"in": 0.0, "vint": 0.0}, limits, start)
+    return figures
+
+
+def mepr(folder):
+    table, path = _table(folder, "drop.data")
+    current, drop = column(table, "current", path), column(table, "drop", path)
+    order = np.argsort(current)
+    current, drop = current[order], drop[order]
+    test = _parameter(folder, "idc")
+    figures = {
+        "chord": float(np.interp(test, current, drop)),
+        "rdc_0": measure.slope(current, drop, 0.0) / 1e6,
+        "rdc": measure.slope(current, drop, test) / 1e6,
+    }
+    table, path = _table(folder, "noise.data")
+    density = measure.spot_noise(column(table, "frequency", path), column(table, "inoise", path), REFERENCE_HZ)
+    return figures | {"in_100k": density * 1e15}
+
+
+def swing(folder):
+    table, path = _table(folder, "tran.data")
+    time = column(table, "time", path)
+    frequency, start = _parameter(folder, "frequency"), _parameter(folder, "start")
+    periods = round((time[-1] - start) * frequency)
+    return {
+        "thd": measure.harmonic_distortion(time, column(table, "out", path), frequency, start, periods),
+        "vint_peak": float(np.max(np.abs(column(table, "vint", path)[time >= start] - np.mean(column(table, "vint", path)[time >= start])))),
+    }
+
+
+BENCHES = {"ac": ac, "noise": noise, "stability": stability, "pulse": pulse, "settle": settle, "power": power, "startup": startup, "mepr": mepr, "swing": swing}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m eletia.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,437 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota_int.sch  Folded-cascode integrator OTA} -480 -420 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -440 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -440 -270 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -440 -240 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -440 -210 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -440 -180 0 0 {name=p5 lab=out}
+C {devices/ipin.sym} -440 -150 0 0 {name=p6 lab=nbias}
+T {Bias from nbias line} 0 -350 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 -240 0 0 {name=MB1
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 -270 0 1 {name=l1 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 -240 0 0 {name=l2 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 60 -210 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 -240 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {k=1, 10 uA into PMOS reference} 90 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -240 0 0 {name=MB2
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 -210 0 1 {name=l5 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 500 -240 0 0 {name=l6 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 -240 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {PMOS reference, 1/26 of XMT} 570 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -240 0 0 {name=MB3
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -210 0 1 {name=l9 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 980 -240 0 0 {name=l10 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -240 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {10 uA into NMOS cascode bias} 1050 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -240 0 0 {name=MB4
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -270 0 1 {name=l13 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1460 -240 0 0 {name=l14 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1500 -210 0 1 {name=l15 sig_type=std_logic lab=rn}
+C {devices/lab_pin.sym} 1500 -240 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {replica of XM5/XM6 density} 1530 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 40 20 0 0 {name=R1
+w=0.5u
+l=70u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 40 -10 0 0 {name=l17 sig_type=std_logic lab=rn}
+C {devices/lab_pin.sym} 40 50 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {36 kOhm, sink Vds 0.37 V at tt} 90 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 20 0 0 {name=MB5
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 -10 0 1 {name=l19 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 500 20 0 0 {name=l20 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 540 50 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 20 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {k=1, 10 uA for PMOS cascode bias} 570 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 20 0 0 {name=MB6
+l=1u
+w=13u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 50 0 1 {name=l23 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 980 20 0 0 {name=l24 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1020 -10 0 1 {name=l25 sig_type=std_logic lab=rp}
+C {devices/lab_pin.sym} 1020 20 0 1 {name=l26 sig_type=std_logic lab=vdd}
+T {replica of XM7/XM8 density} 1050 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1480 20 0 0 {name=R2
+w=0.5u
+l=78u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1480 -10 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 50 0 0 {name=l28 sig_type=std_logic lab=rp}
+T {40 kOhm, mirror Vsd 0.41 V at tt} 1530 -40 0 0 0.2 0.2 {}
+T {XMB7 feeds a one-unit replica of XM3/XM4 from the same PMOS reference as the tail.} 0 170 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 280 0 0 {name=MB7
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 310 0 1 {name=l29 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l30 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 60 250 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 280 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {10 uA, same reference as XMT} 90 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 280 0 0 {name=MB8
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 250 0 1 {name=l33 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 500 280 0 0 {name=l34 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 310 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 280 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {one unit of XM3/XM4} 570 220 0 0 0.2 0.2 {}
+T {Tail and input pair} 960 170 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 280 0 0 {name=MT
+l=2u
+w=260u
+ng=26
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 310 0 1 {name=l37 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 980 280 0 0 {name=l38 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1020 250 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 280 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {260 uA tail, 26x XMB2} 1050 220 0 0 0.2 0.2 {}
+T {to keep Cin under 3 pF.} 1440 170 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 280 0 0 {name=M1a
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 310 0 1 {name=l41 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 1460 280 0 0 {name=l42 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1500 250 0 1 {name=l43 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1500 280 0 1 {name=l44 sig_type=std_logic lab=common}
+T {unit of 8 per side, common-centroid array} 1530 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 540 0 0 {name=M1b
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 570 0 1 {name=l45 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 20 540 0 0 {name=l46 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 60 510 0 1 {name=l47 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 60 540 0 1 {name=l48 sig_type=std_logic lab=common}
+T {unit 2 of 8} 90 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 540 0 0 {name=M1c
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 570 0 1 {name=l49 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 500 540 0 0 {name=l50 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 540 510 0 1 {name=l51 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 540 540 0 1 {name=l52 sig_type=std_logic lab=common}
+T {unit 3 of 8} 570 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 540 0 0 {name=M1d
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l53 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 980 540 0 0 {name=l54 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1020 510 0 1 {name=l55 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1020 540 0 1 {name=l56 sig_type=std_logic lab=common}
+T {unit 4 of 8} 1050 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 540 0 0 {name=M1e
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 570 0 1 {name=l57 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 1460 540 0 0 {name=l58 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1500 510 0 1 {name=l59 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1500 540 0 1 {name=l60 sig_type=std_logic lab=common}
+T {unit 5 of 8} 1530 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 800 0 0 {name=M1f
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 830 0 1 {name=l61 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l62 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 60 770 0 1 {name=l63 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 60 800 0 1 {name=l64 sig_type=std_logic lab=common}
+T {unit 6 of 8} 90 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=M1g
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 830 0 1 {name=l65 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l66 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 540 770 0 1 {name=l67 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 540 800 0 1 {name=l68 sig_type=std_logic lab=common}
+T {unit 7 of 8} 570 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=M1h
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l69 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l70 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l71 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l72 sig_type=std_logic lab=common}
+T {unit 8 of 8} 1050 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 800 0 0 {name=M2a
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 830 0 1 {name=l73 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 1460 800 0 0 {name=l74 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1500 770 0 1 {name=l75 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1500 800 0 1 {name=l76 sig_type=std_logic lab=common}
+T {matches XM1a} 1530 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 1060 0 0 {name=M2b
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 1090 0 1 {name=l77 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 20 1060 0 0 {name=l78 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 60 1030 0 1 {name=l79 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 60 1060 0 1 {name=l80 sig_type=std_logic lab=common}
+T {unit 2 of 8} 90 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1060 0 0 {name=M2c
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 1090 0 1 {name=l81 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 500 1060 0 0 {name=l82 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 540 1030 0 1 {name=l83 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 540 1060 0 1 {name=l84 sig_type=std_logic lab=common}
+T {unit 3 of 8} 570 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1060 0 0 {name=M2d
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1090 0 1 {name=l85 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 980 1060 0 0 {name=l86 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1020 1030 0 1 {name=l87 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1020 1060 0 1 {name=l88 sig_type=std_logic lab=common}
+T {unit 4 of 8} 1050 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 1060 0 0 {name=M2e
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1090 0 1 {name=l89 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 1460 1060 0 0 {name=l90 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1500 1030 0 1 {name=l91 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1500 1060 0 1 {name=l92 sig_type=std_logic lab=common}
+T {unit 5 of 8} 1530 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 1320 0 0 {name=M2f
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 1350 0 1 {name=l93 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 20 1320 0 0 {name=l94 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 60 1290 0 1 {name=l95 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 60 1320 0 1 {name=l96 sig_type=std_logic lab=common}
+T {unit 6 of 8} 90 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1320 0 0 {name=M2g
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 1350 0 1 {name=l97 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 500 1320 0 0 {name=l98 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 540 1290 0 1 {name=l99 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 540 1320 0 1 {name=l100 sig_type=std_logic lab=common}
+T {unit 7 of 8} 570 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1320 0 0 {name=M2h
+l=2u
+w=100u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1350 0 1 {name=l101 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 980 1320 0 0 {name=l102 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 1020 1290 0 1 {name=l103 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 1020 1320 0 1 {name=l104 sig_type=std_logic lab=common}
+T {unit 8 of 8} 1050 1260 0 0 0.2 0.2 {}
+T {Folding sinks and NMOS cascodes} 1440 1210 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1320 0 0 {name=M3
+l=16u
+w=32u
+ng=4
+m=16
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1290 0 1 {name=l105 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 1460 1320 0 0 {name=l106 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1500 1350 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 1320 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {k=16, 160 uA, 8200 um2 for matching} 1530 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 1580 0 0 {name=M4
+l=16u
+w=32u
+ng=4
+m=16
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 1550 0 1 {name=l109 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 20 1580 0 0 {name=l110 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 1610 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 1580 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {matches XM3} 90 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1580 0 0 {name=M5
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 1550 0 1 {name=l113 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 500 1580 0 0 {name=l114 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 540 1610 0 1 {name=l115 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 540 1580 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {Vdsat 0.14 V for low-side swing} 570 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1580 0 0 {name=M6
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1550 0 1 {name=l117 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 980 1580 0 0 {name=l118 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1020 1610 0 1 {name=l119 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 1020 1580 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {matches XM5} 1050 1520 0 0 0.2 0.2 {}
+T {PMOS cascode mirror load} 1440 1470 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 1580 0 0 {name=M7
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1610 0 1 {name=l121 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1460 1580 0 0 {name=l122 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1500 1550 0 1 {name=l123 sig_type=std_logic lab=top_l}
+C {devices/lab_pin.sym} 1500 1580 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {Vdsat 0.17 V for high-side swing} 1530 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 1840 0 0 {name=M8
+l=1u
+w=40u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 1870 0 1 {name=l125 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 20 1840 0 0 {name=l126 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 60 1810 0 1 {name=l127 sig_type=std_logic lab=top_r}
+C {devices/lab_pin.sym} 60 1840 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {matches XM7} 90 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1840 0 0 {name=M9
+l=2u
+w=50u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 1870 0 1 {name=l129 sig_type=std_logic lab=top_l}
+C {devices/lab_pin.sym} 500 1840 0 0 {name=l130 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 540 1810 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1840 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {narrow for low gm, mirror pole above GBW} 570 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1840 0 0 {name=M10
+l=2u
+w=50u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1870 0 1 {name=l133 sig_type=std_logic lab=top_r}
+C {devices/lab_pin.sym} 980 1840 0 0 {name=l134 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1020 1810 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 1840 0 1 {name=l136 sig_type=std_logic lab=vdd}
+T {matches XM9} 1050 1780 0 0 0.2 0.2 {}

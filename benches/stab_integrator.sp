@@ -27,7 +27,14 @@ Cout    out    0      5p
 Coutdc  outdc  0      2p
 
 .include nodeset_blocks.inc
-.nodeset v(xservo.x)={vdd/2} v(xservo.u)={vdd/2}
+.nodeset v(xservo.x)={vdd/2} v(xservo.u)={vdd/2} v(xservo.n1)={vdd/2}
++ v(xservo.xnetwork.t1)={vdd/2} v(xservo.xnetwork.xra1.g)={vdd/2 - 0.8}
++ v(xservo.xnetwork.t2)={vdd/2} v(xservo.xnetwork.xra2.g)={vdd/2 - 0.8}
++ v(xservo.xnetwork.t3)={vdd/2} v(xservo.xnetwork.xra3.g)={vdd/2 - 0.8}
++ v(xservo.xnetwork.t4)={vdd/2} v(xservo.xnetwork.xra4.g)={vdd/2 - 0.8}
++ v(xservo.xnetwork.s1)={vdd/2} v(xservo.xnetwork.a1)={vdd/2}
++ v(xservo.xnetwork.s2)={vdd/2} v(xservo.xnetwork.a2)={vdd/2}
++ v(xservo.xnetwork.s3)={vdd/2} v(xservo.xnetwork.a3)={vdd/2}
 
 .option method=gear reltol=1e-4
 .control

@@ -232,3 +232,31 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1000 770 0 0 {name=l59 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1000 830 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {42 pF, 21 us with divider} 1050 740 0 0 0.2 0.2 {}
+T {Bias line decoupling} 1420 700 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 1480 800 0 0 {name=CLO
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 770 0 0 {name=l61 sig_type=std_logic lab=nbias_ota}
+C {devices/lab_pin.sym} 1480 830 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {2 pF, holds the line through output slews of the blocks} 1530 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 800 0 0 {name=CLD
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1960 770 0 0 {name=l63 sig_type=std_logic lab=nbias_diff}
+C {devices/lab_pin.sym} 1960 830 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {2 pF, as CLO} 2010 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2440 800 0 0 {name=CLS
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2440 770 0 0 {name=l65 sig_type=std_logic lab=nbias_servo}
+C {devices/lab_pin.sym} 2440 830 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {2 pF, as CLO} 2490 740 0 0 0.2 0.2 {}

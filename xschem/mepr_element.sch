@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 1480 -270 0 0 {name=l13 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1480 -210 0 0 {name=l14 sig_type=std_logic lab=hi}
 T {4 pF, leg noise 6 nV/rtHz on the gate at 100 kHz} 1530 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 20 0 0 {name=Md
-l=100u
-w=1u
+l=10u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 60 50 0 1 {name=l15 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 20 20 0 0 {name=l16 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 60 -10 0 1 {name=l17 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 60 20 0 1 {name=l18 sig_type=std_logic lab=hi}
-T {wake sense, same as XMb} 90 -40 0 0 0.2 0.2 {}
+T {wake sense, 40x XMb, so it trips 180 mV short of the gate bias} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 20 0 0 {name=Mds
 l=132u
 w=1u
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 540 -10 0 1 {name=l19 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 500 20 0 0 {name=l20 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 540 50 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {wake sense load, 1/4 of XMs, trips 50 mV short} 570 -40 0 0 0.2 0.2 {}
+T {wake sense load, 1/4 of XMs} 570 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 20 0 0 {name=Mi
 l=1u
 w=1u

@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 60 -210 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 -240 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {10 uA tail, one bias unit} 90 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -240 0 0 {name=M1
-l=2u
-w=20u
+l=4u
+w=40u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 540 -270 0 1 {name=l5 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 500 -240 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 540 -210 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {pair near weak inversion} 570 -300 0 0 0.2 0.2 {}
+T {pair near weak inversion, long for gain} 570 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -240 0 0 {name=M2
-l=2u
-w=20u
+l=4u
+w=40u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 1020 -210 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -240 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {matches XM1} 1050 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -240 0 0 {name=M3
-l=2u
-w=8u
+l=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 1500 -270 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 -240 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {mirror load, single stage keeps the dc loop gain finite} 1530 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 20 0 0 {name=M4
-l=2u
-w=8u
+l=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -20,7 +20,7 @@ set wr_vecnames
 wrdata params.data step
 
 * fine steps over the edge, coarse over the tail
-tran 20n $&stop 0 2u
+tran 20n $&stop 0 1u
 let out  = v(out)
 let in   = v(in)
 let vin  = v(xdut.vin)

@@ -1,0 +1,129 @@
+==========================
+eletia design review
+==========================
+
+The plan was reviewed twice against the specification and its locked rows. The
+first review gave the findings R1 to R7, the second the cases C1 to C4. Each
+finding below has its failing case, its severity, the fix now in the design or
+the reason for none, and the run or test that covers it with its result. A run
+named as ``BENCH`` is ``signoff sim signoff/eletia.toml BENCH`` or a row of
+``signoff run signoff/eletia.toml``, on the schematic. No limit was eased.
+
+1. Findings
+===========
+
+The table lists every finding by its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - R1
+     - With a fixed tuning current the MEPR chord grows when hot, and at
+       slow, 85 C and 3.0 V the chain top would leave its window.
+     - high
+     - The MEPR runs near weak inversion with a 0.48 V chord at 1 uA (tt),
+       ``vin`` is 0.4 of the supply, and the corner slow_hot is locked.
+     - Every row runs at slow_hot. ``mepr_alone`` gives a chord of 0.42, 0.48
+       and 0.55 V at -40, 27 and 85 C (tt), below the 1.0 V of the row
+       ``mepr_chord`` at every corner. The ``ac`` operating point checks pass
+       at 1 uA at every corner.
+   * - R2
+     - ``out`` is ac coupled, so with ``vint`` pinned the settling error reads
+       near zero while the loop is dead.
+     - high
+     - The settle bench checks ``in`` against ``vin`` (1 mV) and ``vint``
+       against ``vmid`` (50 mV) at 5 ms, and its post-processing prints no
+       figure when either fails.
+     - With Ra replaced by a linear 0.8 GOhm resistor (no fast recovery, a
+       copy outside the project, tt) the loop had not recovered at 5 ms
+       (``vint`` 1.65 V from ``vmid``, ``in`` 80 mV from ``vin``) and the run
+       gave no value. Without the check it would have printed 4.3 mV and
+       passed. With the design's Ra the row ``settling`` passes at every
+       corner.
+   * - R3
+     - A filter quiet to 3 nV/rtHz on ``vin`` cannot settle within 100 us.
+     - medium
+     - ``vin`` is filtered to about 7 nV/rtHz at 100 kHz (0.5 MOhm, 42 pF),
+       and the start-up figure covers every bias line, ``vin`` and ``vmid``.
+     - Row ``startup`` at every corner, about 57 to 81 us.
+   * - R4
+     - A failed operating point becomes a short transient, so ac and noise
+       linearise a half-settled circuit.
+     - medium
+     - Nodesets on ``in``, ``vint``, ``outdc``, the servo nodes and every MEPR
+       node, and operating point checks in the ``ac``, ``noise`` and
+       ``stab_*`` benches that give no figure beyond 1 mV on ``in`` or 50 mV
+       on ``vint``. The MEPR current is not readable in these decks, because
+       the top level holds no current probe, so that check is not made.
+     - The checks pass at every corner and in the 20 mismatch samples of
+       ``f_low_mismatch``; their values print as ``op_in_mv`` and
+       ``op_vint_mv``. A known-answer test makes the post-processing fail on a
+       failed operating point (``tests/test_post.py``).
+   * - R5
+     - The pulse figure was undefined in sign, timing and overshoot.
+     - medium
+     - ratio = (baseline - mean of ``out`` 1.5 to 3 us after the edge) /
+       (100 nA x 1 MOhm), keeping its sign.
+     - ``tests/test_measure.py`` checks a clean, a drooping and ringing, a
+       doubled and an inverted pulse with known answers; the inverted one
+       reads -1. Row ``pulse`` passes at every corner.
+   * - R6
+     - The lower cutoff was off-centre, with a small C2 prone to parasitics.
+     - medium
+     - C2 is 0.4 pF and gamma 64, and f_low sits near 1.6 kHz at tt.
+     - Rows ``f_low`` (four corners) and ``f_low_mismatch`` (20 samples at
+       tt) pass. The extracted C2 parasitic waits for the servo layout, which
+       is not drawn.
+   * - R7
+     - A diode-connected PMOS across Ra does not conduct at cold, so outdc
+       slews at mV/ms.
+     - medium
+     - Ra is four pseudo-resistor elements whose gates track taps of the
+       inverter's feedback resistor. They grow in conductance with the
+       voltage across them and slew ``outdc`` at about 0.4 V/ms with
+       ``vint`` pinned, at every corner.
+     - Rows ``settling`` and ``settling_fall`` at slow and slow_hot pass with
+       the recovery check.
+   * - C1
+     - A reference stuck at zero current meets a start-up figure taken
+       against the end of the run, and a 10 us ramp helps a weak start-up.
+     - medium
+     - The start-up figure compares every bias line, ``vin`` and ``vmid``
+       with a separate operating point of the working circuit. A second bench
+       ramps the supply over 10 ms.
+     - Rows ``startup`` and ``startup_slow_ramp`` pass at every corner. A
+       test of the post-processing with a dead bias line fails as it must.
+       A block run of the bias reference without its start-up device, made
+       once outside CI, still started from leakage in 8 of 8 corner and ramp
+       cases, and failed only with a 1 nA leak added on its sense node.
+   * - C2
+     - A recovery path tripping at 0.4 V lies inside the planned 0.8 V
+       ``vint`` swing and would distort a 100 nA, 20 kHz signal.
+     - medium
+     - There is no window comparator. Ra's conductance rises smoothly with
+       the voltage across it, so a 0.5 V swing is only slightly compressed.
+     - Row ``swing_distortion``: 100 nA peak at 20 kHz with 1 uA dc, ``vint``
+       swinging 0.54 V, gives 0.04 % THD at tt and 0.05 % at slow.
+   * - C3
+     - A switch across Ra makes the servo a double integrator that cycles
+       between the rails.
+     - medium
+     - The recovery current is limited by Ra itself and falls back to its
+       small-signal value as ``vint`` returns.
+     - Rows ``settling`` (0 to 1 uA) and ``settling_fall`` (1 to 0 uA) pass
+       at every corner with the recovery check.
+   * - C4
+     - After recovery a saturating Ra leaves ``vint`` up to 0.4 V off, and
+       the tail misses the 5 ms check.
+     - medium
+     - The Ra elements do not saturate, because their gates follow the taps
+       of the feedback resistor rather than their own nodes.
+     - ``vint`` is within 28 mV of ``vmid`` at 5 ms at every corner
+       (``settle``, figure ``vint_5ms_mv``), most of it the servo's static
+       offset.

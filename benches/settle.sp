@@ -12,7 +12,9 @@
 Vdd     vdd    0      {vdd}
 Iph     in     0      pwl(0 {low} {step} {low} {step+edge} {high})
 
-.option method=gear reltol=1e-4
+* reltol=1e-5: with 1e-4 the steps stalled at the photodiode node right
+* after the photocurrent edge, at the slow and fast corners
+.option method=gear reltol=1e-5
 .save v(out) v(in) v(xdut.vin) v(xdut.vint) v(xdut.vmid) v(outdc)
 .control
 set wr_singlescale

@@ -48,8 +48,9 @@ converged, because the comparator's off state adds a steep current source to a
 node that the dc loop must balance to picoamperes. Ra is now four tracking
 pseudo-resistor elements whose gates follow taps of the inverter's feedback
 resistor. Each element grows in conductance as exp(V / 2nUT), so with ``vint``
-pinned the four of them carry about seven times their small-signal current and
-slew ``outdc`` at about 0.4 V/ms, while near the centre they stay linear. The
+pinned the four of them carry about three times their small-signal current and
+slew ``outdc`` at 0.43 V/ms at tt, while within 0.1 V of the centre they stay
+linear to 1 %. Ra is 0.52 GOhm at tt (servo network alone, dc sweep). The
 settling rows pass at every corner for both step directions.
 
 1.5 MEPR gate filter
@@ -90,6 +91,35 @@ The servo's opamps ``XA1`` and ``XA2`` and the Ra elements ``Xa1`` to ``Xa16``
 shared names, since SPICE ignores case. The servo instances now have distinct
 names.
 
+1.10 Wake sense and the operating point
+---------------------------------------
+The first wake sense tripped when an element's gate drive was 50 mV short. At
+the slow corner with 1 uA, and in some mismatch samples, ngspice then found no
+operating point, because Newton steps crossed the trip and the pull-downs
+switched between iterations. Without the wake devices the same runs converged.
+The sense device is now 40 times the leg diode, so it trips only 180 mV short,
+and nodesets cover the wake nodes.
+
+1.11 Servo peaking and vint offset
+----------------------------------
+With Ra elements of 20 um length the servo showed 0.4 dB of peaking near
+2.8 kHz at the slow corner with 1 uA, and up to 1.0 dB in mismatch samples run
+at that corner. Lengths of 20, 40 and 80 um gave 2.8, 0.6 and 0.05 dB at slow
+(``ac`` hand runs, with the later leg sizes), and the elements are now 80 um
+long. The Ra legs drew 2.5 nA each from the taps of the inverter's feedback
+resistor, and the single-stage integrator OTA held its summing node 11.5 mV
+below ``vmid``. Together they put ``vint`` 34.5 mV above ``vmid`` at the slow
+corner with 1 uA. The legs now draw 0.5 nA and the OTA has 4 um devices, and
+``vint`` sits 19 mV above ``vmid`` at 1 uA at tt and slow.
+
+1.12 Bias line disturbed at power-up
+------------------------------------
+At the slow corner the first loop transient after power-up swung ``vint``
+from rail to rail, and the differentiator's output stage kicked its bias line
+by 6 mV for a fraction of a microsecond, so the start-up figure read 106 us.
+Each bias line now has 2 pF to ground at the reference, and the figure is
+81 us.
+
 2. Bench failures
 =================
 
@@ -112,3 +142,10 @@ sweeps the voltage on the chain top downward from 1.3 V above ``vin``.
 An ideal tuning current forced its node while the supply was still near 0 V and
 stopped the ``power`` run. The bench source now loses its current below 0.2 V
 of headroom, as a mirror output would.
+
+2.4 Steps after a photocurrent edge
+-----------------------------------
+The falling-step bench stalled with 'timestep too small' just after the edge,
+at the fast corner with a 2 us step limit and at the slow corner with 1 us.
+Both settling benches now run with reltol=1e-5 and a 1 us limit, which ran at
+every corner.

@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} -40 540 0 0 {name=l26 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -40 560 0 0 {name=l27 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 120 520 0 1 {name=l28 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 120 540 0 1 {name=l29 sig_type=std_logic lab=itune}
-T {four elements grow 7x in conductance at a pinned vint} 90 480 0 0 0.2 0.2 {}
+T {four elements, three times their small-signal current with vint pinned} 90 480 0 0 0.2 0.2 {}
 C {servo_ra_element.sym} 520 540 0 0 {name=xra2}
 C {devices/lab_pin.sym} 440 520 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 540 0 0 {name=l31 sig_type=std_logic lab=a1}

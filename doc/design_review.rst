@@ -51,7 +51,7 @@ The table lists every finding by its key.
      - medium
      - ``vin`` is filtered to about 7 nV/rtHz at 100 kHz (0.5 MOhm, 42 pF),
        and the start-up figure covers every bias line, ``vin`` and ``vmid``.
-     - Row ``startup`` at every corner, about 57 to 81 us.
+     - Row ``startup`` passes at every corner, 57 to 83 us.
    * - R4
      - A failed operating point becomes a short transient, so ac and noise
        linearise a half-settled circuit.
@@ -86,8 +86,8 @@ The table lists every finding by its key.
      - medium
      - Ra is four pseudo-resistor elements whose gates track taps of the
        inverter's feedback resistor. They grow in conductance with the
-       voltage across them and slew ``outdc`` at about 0.4 V/ms with
-       ``vint`` pinned, at every corner.
+       voltage across them and slew ``outdc`` at 0.43 V/ms with
+       ``vint`` pinned at tt.
      - Rows ``settling`` and ``settling_fall`` at slow and slow_hot pass with
        the recovery check.
    * - C1
@@ -109,7 +109,7 @@ The table lists every finding by its key.
      - There is no window comparator. Ra's conductance rises smoothly with
        the voltage across it, so a 0.5 V swing is only slightly compressed.
      - Row ``swing_distortion``: 100 nA peak at 20 kHz with 1 uA dc, ``vint``
-       swinging 0.54 V, gives 0.04 % THD at tt and 0.05 % at slow.
+       swinging 0.54 V at tt, gives 0.03 to 0.06 % THD over the corners.
    * - C3
      - A switch across Ra makes the servo a double integrator that cycles
        between the rails.

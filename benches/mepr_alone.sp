@@ -5,7 +5,8 @@
 * Node a sits at vin as in the TIA. The chord comes from a sweep of the
 * voltage on b, the noise from a run with the test current fed into b and b
 * held at ac ground by a large capacitor, so that it is the short-circuit
-* current noise into a.
+* current noise into a. The sweep instance, held at 0 V across, gives the
+* noise with no current.
 .param itune=0.25u idc=1u
 .csparam idc={idc} low={0.4*vdd - 0.05} high={0.4*vdd + 1.0}
 
@@ -20,6 +21,7 @@ Va2     a2     0      {0.4*vdd}
 Vc      c      0      {0.4*vdd}
 Xcurve  vdd 0 a2 c itune2 mepr
 Hsense  sense  0      Va 1
+Hzero   zero   0      Va2 1
 
 * start of the sweep, 1 V across the chain
 .nodeset v(c)={0.4*vdd + 1.0}
@@ -53,11 +55,15 @@ let current = -i(Vc)
 let drop = v(c) - v(a2)
 wrdata drop.data current drop
 
-* current noise into a at the test current
+* current noise into a at the test current, and with no current
 op
 noise v(sense) Ib dec 10 1k 10meg
 setplot noise1
 let inoise = onoise_spectrum
 wrdata noise.data inoise
+noise v(zero) Ib dec 10 1k 10meg
+setplot noise3
+let inoise = onoise_spectrum
+wrdata noise_zero.data inoise
 .endc
 .end

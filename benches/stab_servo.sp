@@ -32,6 +32,12 @@ Xmepr   vdd 0 in outdc itune mepr
 Cout    out    0      5p
 Coutdc  outdc  0      2p
 
+* wire loads of the top level
+XCWin   in     0      cparasitic C=100f
+XCWvint vint   0      cparasitic C=100f
+XCWout  out    0      cparasitic C=50f
+XCWodc  outdc  0      cparasitic C=50f
+
 .include nodeset_blocks.inc
 .nodeset v(x)={vdd/2} v(u)={vdd/2} v(n1)={vdd/2}
 + v(xsnet.t1)={vdd/2} v(xsnet.xra1.g)={vdd/2 - 0.8}

@@ -171,9 +171,11 @@ def mepr(folder):
         "rdc_0": measure.slope(current, drop, 0.0) / 1e6,
         "rdc": measure.slope(current, drop, test) / 1e6,
     }
-    table, path = _table(folder, "noise.data")
-    density = measure.spot_noise(column(table, "frequency", path), column(table, "inoise", path), REFERENCE_HZ)
-    return figures | {"in_100k": density * 1e15}
+    for name, figure in (("noise.data", "in_100k"), ("noise_zero.data", "in_100k_0")):
+        table, path = _table(folder, name)
+        density = measure.spot_noise(column(table, "frequency", path), column(table, "inoise", path), REFERENCE_HZ)
+        figures[figure] = density * 1e15
+    return figures
 
 
 def swing(folder):

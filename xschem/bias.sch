@@ -260,3 +260,25 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2440 770 0 0 {name=l65 sig_type=std_logic lab=nbias_servo}
 C {devices/lab_pin.sym} 2440 830 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {2 pF, as CLO} 2490 740 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 990 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 40 1100 0 0 {name=CWlo
+model=cparasitic
+C=50f
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 1070 0 0 {name=l67 sig_type=std_logic lab=nbias_ota}
+C {devices/lab_pin.sym} 40 1130 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {bias line to ota_int} 70 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 340 1100 0 0 {name=CWld
+model=cparasitic
+C=50f
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 1070 0 0 {name=l69 sig_type=std_logic lab=nbias_diff}
+C {devices/lab_pin.sym} 340 1130 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {bias line to diff_amp} 370 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1100 0 0 {name=CWls
+model=cparasitic
+C=50f
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 1070 0 0 {name=l71 sig_type=std_logic lab=nbias_servo}
+C {devices/lab_pin.sym} 640 1130 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {bias line to servo_filter} 670 1040 0 0 0.2 0.2 {}

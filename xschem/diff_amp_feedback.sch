@@ -49,3 +49,18 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -270 0 0 {name=l7 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1480 -210 0 0 {name=l8 sig_type=std_logic lab=sum}
 T {Cf 0.11 pF, loop damping} 1530 -300 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 490 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 40 600 0 0 {name=CWsum
+model=cparasitic
+C=30f
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 570 0 0 {name=l9 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 40 630 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {summing node} 70 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 340 600 0 0 {name=CWout
+model=cparasitic
+C=30f
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 570 0 0 {name=l11 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 340 630 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {output net} 370 540 0 0 0.2 0.2 {}

@@ -115,3 +115,11 @@ C {devices/lab_pin.sym} 20 280 0 0 {name=l32 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 60 310 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 280 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {pulls the gate down after power-up, off in use} 90 220 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 490 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 40 600 0 0 {name=CWhi
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 570 0 0 {name=l35 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 40 630 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {node to the next element} 70 540 0 0 0.2 0.2 {}

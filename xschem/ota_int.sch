@@ -435,3 +435,25 @@ C {devices/lab_pin.sym} 980 1840 0 0 {name=l134 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1020 1810 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 1840 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {matches XM9} 1050 1780 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 1690 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 40 1800 0 0 {name=CWfp
+model=cparasitic
+C=100f
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 1770 0 0 {name=l137 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 40 1830 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {folding node, 16 pair units and sinks} 70 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 340 1800 0 0 {name=CWfn
+model=cparasitic
+C=100f
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 1770 0 0 {name=l139 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 340 1830 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {folding node, as CWfp} 370 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1800 0 0 {name=CWcom
+model=cparasitic
+C=50f
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 1770 0 0 {name=l141 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 640 1830 0 0 {name=l142 sig_type=std_logic lab=vdd}
+T {tail node of the pair array} 670 1740 0 0 0.2 0.2 {}

@@ -163,3 +163,25 @@ C {devices/lab_pin.sym} 1400 540 0 0 {name=l41 sig_type=std_logic lab=a3}
 C {devices/lab_pin.sym} 1400 560 0 0 {name=l42 sig_type=std_logic lab=u}
 C {devices/lab_pin.sym} 1560 520 0 1 {name=l43 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 1560 540 0 1 {name=l44 sig_type=std_logic lab=itune}
+T {Estimated wire loads} 0 890 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 40 1000 0 0 {name=CWx
+model=cparasitic
+C=10f
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 970 0 0 {name=l45 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 40 1030 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {summing node, under 5 % of C2} 70 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 340 1000 0 0 {name=CWu
+model=cparasitic
+C=20f
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 970 0 0 {name=l47 sig_type=std_logic lab=u}
+C {devices/lab_pin.sym} 340 1030 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {inverter output} 370 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1000 0 0 {name=CWux
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 970 0 0 {name=l49 sig_type=std_logic lab=u}
+C {devices/lab_pin.sym} 640 1030 0 0 {name=l50 sig_type=std_logic lab=x}
+T {coupling along Ra, adds to C2} 670 940 0 0 0.2 0.2 {}

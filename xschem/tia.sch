@@ -56,3 +56,32 @@ C {devices/lab_pin.sym} 440 20 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 40 0 0 {name=l31 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l32 sig_type=std_logic lab=outdc}
 C {devices/lab_pin.sym} 600 20 0 1 {name=l33 sig_type=std_logic lab=itune}
+T {Estimated wire loads} 0 490 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 40 600 0 0 {name=CWin
+model=cparasitic
+C=100f
+spiceprefix=X}
+C {devices/lab_pin.sym} 40 570 0 0 {name=l34 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 40 630 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {input net, MEPR to OTA and Ci} 70 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 340 600 0 0 {name=CWvint
+model=cparasitic
+C=100f
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 570 0 0 {name=l36 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 340 630 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {vint to Cd, Ci and servo} 370 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 600 0 0 {name=CWout
+model=cparasitic
+C=50f
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 570 0 0 {name=l38 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 640 630 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {output net} 670 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 940 600 0 0 {name=CWoutdc
+model=cparasitic
+C=50f
+spiceprefix=X}
+C {devices/lab_pin.sym} 940 570 0 0 {name=l40 sig_type=std_logic lab=outdc}
+C {devices/lab_pin.sym} 940 630 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {servo output to MEPR top} 970 540 0 0 0.2 0.2 {}

@@ -24,38 +24,44 @@ above the 2qI/16 floor of the specification's introduction.
 ==================================
 
 The table gives the chord drop and small-signal resistance at 0 and 1 uA and
-the short-circuit current noise at 100 kHz with 1 uA, from the ``mepr_alone``
-bench (``signoff run signoff/eletia.toml``, rows ``mepr_chord``), on the
-schematic. The slow and slow_hot corners differ only in temperature, so they
-are listed once as ss at 3.0 V.
+the short-circuit current noise at 100 kHz with 0 and 1 uA, from the
+``mepr_alone`` bench (``signoff run signoff/eletia.toml``, row ``mepr_chord``),
+on the schematic with estimated wire loads. The slow and slow_hot corners
+differ only in temperature, so they are listed once as ss at 3.0 V. Each cell
+gives -40, 27 and 85 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Temperature (C)
      - Chord at 1 uA (V)
      - Rdc at 0 uA (MOhm)
      - Rdc at 1 uA (MOhm)
-     - Noise at 100 kHz (fA/rtHz)
+     - Noise at 0 uA (fA/rtHz)
+     - Noise at 1 uA (fA/rtHz)
    * - tt, 3.3 V
-     - -40 / 27 / 85
      - 0.425 / 0.483 / 0.548
      - 0.279 / 0.327 / 0.373
      - 0.729 / 0.789 / 0.887
+     - 217 / 228 / 233
      - 187 / 196 / 200
    * - ss, 3.0 V
-     - -40 / 27 / 85
      - 0.457 / 0.511 / 0.575
      - 0.291 / 0.338 / 0.384
      - 0.826 / 0.864 / 0.955
+     - 213 / 224 / 229
      - 181 / 191 / 196
    * - ff, 3.6 V
-     - -40 / 27 / 85
      - 0.390 / 0.452 / 0.516
      - 0.266 / 0.314 / 0.359
      - 0.631 / 0.713 / 0.804
+     - 223 / 232 / 237
      - 195 / 202 / 206
+
+With no current the chain is a plain channel resistance and shows its thermal
+noise, 4kT/Rdc, which is higher than at 1 uA because Rdc is lower. At 1 uA the
+reverse current of each element falls and the noise approaches the shot-noise
+floor.
 
 Rdc rises with temperature at a fixed tuning current, by 10 to 13 % from 27 to
 85 C, and falls by 4 to 12 % at -40 C, close to the U_T dependence of an

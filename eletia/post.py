@@ -41,7 +41,7 @@ def _parameter(folder, name):
     return float(column(table, name, path)[0])
 
 
-def operating_point(folder, required=True):
+def operating_point(folder):
     """Checks the operating point that the deck saved; returns the figures to print."""
     table, path = _table(folder, "op.data", rows=1)
     values = {name: float(column(table, name, path)[0]) for name in ("in", "vin", "vint", "vmid")}
@@ -53,7 +53,7 @@ def operating_point(folder, required=True):
         problems.append(f"in is {1e3 * in_error:.3f} mV from vin")
     if abs(vint_error) > VINT_LIMIT_V:
         problems.append(f"vint is {1e3 * vint_error:.1f} mV from vmid")
-    if problems and required:
+    if problems:
         raise MeasureError("operating point check failed: " + ", ".join(problems))
     return figures
 
@@ -85,7 +85,7 @@ def noise(folder):
 
 def stability(folder):
     """Phase margin of every loop the deck saved as loop_NAME.data; pm is the smallest."""
-    figures = {}
+    figures = operating_point(folder)
     paths = sorted(Path(folder).glob("loop_*.data"))
     if not paths:
         raise MeasureError(f"{folder}: no loop_*.data file")

@@ -81,6 +81,7 @@ def test_stability_takes_the_smallest_margin_in_both_orders(tmp_path):
     for first, second in (("a", "b"), ("b", "a")):
         folder = tmp_path / first
         folder.mkdir()
+        good_op(folder)
         wide = 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 100e6))
         narrow = 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 10e6))
         write(folder, f"loop_{first}.data", {"frequency": frequency, "re": wide.real, "im": wide.imag})
@@ -91,8 +92,14 @@ def test_stability_takes_the_smallest_margin_in_both_orders(tmp_path):
 
 
 def test_stability_without_loop_file_fails(tmp_path):
-    with pytest.raises(MeasureError):
+    good_op(tmp_path)
+    with pytest.raises(MeasureError, match="loop"):
         post.stability(tmp_path)
+
+
+def test_stability_checks_the_operating_point():
+    with pytest.raises(MeasureError, match="operating point"):
+        post.stability(CASES / "ac_op_failed")
 
 
 def test_settle_voids_an_unrecovered_loop(tmp_path):

@@ -12,8 +12,9 @@
 Vdd     vdd    0      {vdd}
 Iph     in     0      pwl(0 {low} {step} {low} {step+edge} {high})
 
-* reltol=1e-5: with 1e-4 the steps stalled at the photodiode node right
-* after the photocurrent edge, at the slow and fast corners
+* reltol=1e-5: with 1e-4 the falling-step bench stalled at the photodiode
+* node right after the edge at the slow and fast corners, so both settling
+* benches use the same settings
 .option method=gear reltol=1e-5
 .save v(out) v(in) v(xdut.vin) v(xdut.vint) v(xdut.vmid) v(outdc)
 .control

@@ -129,13 +129,19 @@ The kit's antenna diode as photodiode junction, and then a plain junction with
 no capacitance or with series resistance, stalled supply-ramp and step
 transients with 'timestep too small' at the diode. The bench junction now has
 0.2 pF of zero-bias capacitance (0.12 pF at the operating point, beside the
-5 pF source), and every run uses ``trtol=1``.
+5 pF source), and every run uses ``trtol=1``. The 10 ms supply ramp still
+stalled at the slow corner near 1.5 V of supply, while most devices were off
+and some nodes had no dc path, so every run also uses ``rshunt=1e15``. That
+carries 1 fA at 1 V, against 37 pA for the smallest bias current.
 
 2.2 MEPR curve from a floating node
 -----------------------------------
 Driving the MEPR alone with a current that starts at zero let the operating
 point settle with the whole chain at 0 V at -40 C. The ``mepr_alone`` bench now
-sweeps the voltage on the chain top downward from 1.3 V above ``vin``.
+sweeps the voltage on the chain top downward. Starting 1.3 V above ``vin``, the
+first point still needed ngspice's transient fallback at the fast corner at
+-40 C, so the sweep now starts 1.0 V above ``vin`` with nodesets along the
+chain, and the figures did not move.
 
 2.3 Ideal tuning source during supply ramps
 -------------------------------------------

@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 540 -210 0 1 {name=l5 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 500 -240 0 0 {name=l6 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l7 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l8 sig_type=std_logic lab=tap}
-T {gate reference from the R2 tap, 1/6 of XMa current density} 570 -300 0 0 0.2 0.2 {}
+T {gate reference from the R2 tap, 6.4 times the current of XMa at equal Vsg} 570 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -240 0 0 {name=Ms
 l=40u
 w=4u

@@ -107,14 +107,24 @@ def pulse(folder):
 
 
 def settle(folder):
+    """Output error from 5 ms after the step, and the loop's recovery time in ms.
+
+    The recovery time runs from the start of the step until in stays within
+    1 mV of vin and vint within 50 mV of vmid. A loop that is not back by
+    5 ms voids the run, because out alone reads settled while vint is pinned.
+    """
     table, path = _table(folder, "tran.data")
     time = column(table, "time", path)
-    check = _parameter(folder, "step") + SETTLE_AFTER_S
+    step = _parameter(folder, "step")
+    check = step + SETTLE_AFTER_S
     at = {name: float(np.interp(check, time, column(table, name, path))) for name in ("in", "vin", "vint", "vmid")}
     in_error, vint_error = at["in"] - at["vin"], at["vint"] - at["vmid"]
     figures = {"in_5ms_mv": 1e3 * in_error, "vint_5ms_mv": 1e3 * vint_error}
     if abs(in_error) > IN_LIMIT_V or abs(vint_error) > VINT_LIMIT_V:
         raise MeasureError(f"loop not recovered at 5 ms: in {1e3 * in_error:.3f} mV from vin, vint {1e3 * vint_error:.1f} mV from vmid")
+    errors = {"in": table["in"] - column(table, "vin", path), "vint": table["vint"] - column(table, "vmid", path)}
+    limits = {"in": IN_LIMIT_V, "vint": VINT_LIMIT_V}
+    figures["recovery"] = 1e3 * measure.settling_time(time, errors, {"in": 0.0, "vint": 0.0}, limits, step)
     figures["error_5ms"] = 1e3 * measure.settling_error(time, column(table, "out", path), check)
     return figures
 

@@ -123,6 +123,34 @@ def test_settle_error_in_millivolts(tmp_path):
     assert post.settle(tmp_path)["error_5ms"] == pytest.approx(expected, rel=0.01)
 
 
+def test_settle_recovery_time_from_the_step(tmp_path):
+    time = np.linspace(0, 7e-3, 7001)
+    write(tmp_path, "params.data", {"step": 100e-6})
+    pinned = (time > 110e-6) & (time < 1.6e-3)
+    late = (time >= 1.6e-3) & (time < 2.3e-3)
+    vint = 1.65 + np.where(pinned, 1.5, 0.0) + np.where(late, 0.2, 0.0)
+    in_node = 1.32 - np.where(pinned, 0.4, 0.0)
+    columns = {"time": time, "out": 1.65 + 0 * time, "in": in_node, "vin": 1.32 + 0 * time,
+               "vint": vint, "vmid": 1.65 + 0 * time}
+    write(tmp_path, "tran.data", columns)
+    figures = post.settle(tmp_path)
+    assert figures["recovery"] == pytest.approx(2.2, abs=0.002)
+
+
+def test_settle_recovery_waits_for_the_slower_node(tmp_path):
+    time = np.linspace(0, 7e-3, 7001)
+    write(tmp_path, "params.data", {"step": 100e-6})
+    for slow in ("in", "vint"):
+        in_late = 3.1e-3 if slow == "in" else 1.1e-3
+        vint_late = 1.1e-3 if slow == "in" else 3.1e-3
+        in_node = 1.32 - np.where((time > 110e-6) & (time < in_late), 2e-3, 0.0)
+        vint = 1.65 + np.where((time > 110e-6) & (time < vint_late), 0.1, 0.0)
+        columns = {"time": time, "out": 1.65 + 0 * time, "in": in_node, "vin": 1.32 + 0 * time,
+                   "vint": vint, "vmid": 1.65 + 0 * time}
+        write(tmp_path, "tran.data", columns)
+        assert post.settle(tmp_path)["recovery"] == pytest.approx(3.0, abs=0.002)
+
+
 def test_startup_of_a_dead_reference_fails(tmp_path):
     time = np.linspace(0, 300e-6, 301)
     write(tmp_path, "params.data", {"tolerance": 0.05, "line_tolerance": 0.005, "ramp_end": 10e-6})

@@ -59,6 +59,11 @@ def log_interpolate(frequency, values, at):
     return float(np.exp(np.interp(np.log(at), np.log(f), np.log(v))))
 
 
+def level_db(frequency, magnitude, at):
+    """Magnitude at one frequency in dB, interpolated on log-log axes."""
+    return float(20 * np.log10(log_interpolate(frequency, magnitude, at)))
+
+
 def spot_noise(frequency, density, at):
     """Noise density at one frequency, in the unit of the density."""
     return log_interpolate(frequency, density, at)

@@ -26,6 +26,7 @@ from eletia.measure import MeasureError
 
 DESIGNED_ZT     = 250e3 * 6e-12 / 1.5e-12   # Rd*Cd/Ci, Ohm
 REFERENCE_HZ    = 100e3
+RIPPLE_HZ       = {"10k": 10e3, "100k": 100e3, "1m": 1e6}
 IN_LIMIT_V      = 1e-3
 VINT_LIMIT_V    = 50e-3
 SETTLE_AFTER_S  = 5e-3
@@ -96,6 +97,18 @@ def stability(folder):
         figures["pm_" + name] = measure.phase_margin(*arrays)
         figures["fc_" + name] = measure.unity_frequency(*arrays) / 1e6
     figures["pm"] = min(value for key, value in figures.items() if key.startswith("pm_"))
+    return figures
+
+
+def psrr(folder):
+    """Output per volt of supply in dB at each ripple frequency, and the inner nodes at 100 kHz."""
+    figures = operating_point(folder)
+    table, path = _table(folder, "psrr.data")
+    frequency = column(table, "frequency", path)
+    for label, at in RIPPLE_HZ.items():
+        figures["out_" + label] = measure.level_db(frequency, column(table, "out", path), at)
+    for name in ("vin", "vmid", "vint", "outdc"):
+        figures[name + "_100k"] = measure.level_db(frequency, column(table, name, path), REFERENCE_HZ)
     return figures
 
 
@@ -189,7 +202,7 @@ def swing(folder):
     }
 
 
-BENCHES = {"ac": ac, "noise": noise, "stability": stability, "pulse": pulse, "settle": settle, "power": power, "startup": startup, "mepr": mepr, "swing": swing}
+BENCHES = {"ac": ac, "noise": noise, "stability": stability, "psrr": psrr, "pulse": pulse, "settle": settle, "power": power, "startup": startup, "mepr": mepr, "swing": swing}
 
 
 def main(argv):

@@ -338,30 +338,30 @@ C {devices/lab_pin.sym} 1020 1290 0 1 {name=l103 sig_type=std_logic lab=common}
 C {devices/lab_pin.sym} 1020 1320 0 1 {name=l104 sig_type=std_logic lab=common}
 T {unit 8 of 8} 1050 1260 0 0 0.2 0.2 {}
 T {Folding sinks and NMOS cascodes} 1440 1210 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1320 0 0 {name=M3
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 1320 0 0 {name=M3a
 l=16u
 w=32u
 ng=4
-m=16
+m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1290 0 1 {name=l105 sig_type=std_logic lab=fold_p}
-C {devices/lab_pin.sym} 1460 1320 0 0 {name=l106 sig_type=std_logic lab=nsink}
-C {devices/lab_pin.sym} 1500 1350 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1500 1320 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {k=16, 160 uA, 8200 um2 for matching} 1530 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1580 0 0 {name=M4
+C {devices/lab_pin.sym} 1500 1290 0 1 {name=lm3a1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 1460 1320 0 0 {name=lm3a2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1500 1350 0 1 {name=lm3a3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 1320 0 1 {name=lm3a4 sig_type=std_logic lab=vss}
+T {unit 1 of 16, 10 uA each, 8200 um2 for matching} 1530 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 1580 0 0 {name=M4a
 l=16u
 w=32u
 ng=4
-m=16
+m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 60 1550 0 1 {name=l109 sig_type=std_logic lab=fold_n}
-C {devices/lab_pin.sym} 20 1580 0 0 {name=l110 sig_type=std_logic lab=nsink}
-C {devices/lab_pin.sym} 60 1610 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 60 1580 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {matches XM3} 90 1520 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 60 1550 0 1 {name=lm4a1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 20 1580 0 0 {name=lm4a2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 1610 0 1 {name=lm4a3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 1580 0 1 {name=lm4a4 sig_type=std_logic lab=vss}
+T {unit 1 of 16, matches XM3a} 90 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1580 0 0 {name=M5
 l=1u
 w=40u
@@ -457,3 +457,365 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 640 1770 0 0 {name=l141 sig_type=std_logic lab=common}
 C {devices/lab_pin.sym} 640 1830 0 0 {name=l142 sig_type=std_logic lab=vdd}
 T {tail node of the pair array} 670 1740 0 0 0.2 0.2 {}
+T {Folding sink units. Each unit is its own instance, because the kit draws mismatch once per instance.} 0 2080 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 2170 0 0 {name=M3b
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 2140 0 1 {name=lm3b1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=lm3b2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 2200 0 1 {name=lm3b3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 2170 0 1 {name=lm3b4 sig_type=std_logic lab=vss}
+T {unit 2 of 16} 90 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2170 0 0 {name=M3c
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 2140 0 1 {name=lm3c1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 500 2170 0 0 {name=lm3c2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 2200 0 1 {name=lm3c3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 2170 0 1 {name=lm3c4 sig_type=std_logic lab=vss}
+T {unit 3 of 16} 570 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2170 0 0 {name=M3d
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2140 0 1 {name=lm3d1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 980 2170 0 0 {name=lm3d2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1020 2200 0 1 {name=lm3d3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 2170 0 1 {name=lm3d4 sig_type=std_logic lab=vss}
+T {unit 4 of 16} 1050 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 2170 0 0 {name=M3e
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2140 0 1 {name=lm3e1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 1460 2170 0 0 {name=lm3e2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1500 2200 0 1 {name=lm3e3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 2170 0 1 {name=lm3e4 sig_type=std_logic lab=vss}
+T {unit 5 of 16} 1530 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 2430 0 0 {name=M3f
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 2400 0 1 {name=lm3f1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=lm3f2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 2460 0 1 {name=lm3f3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 2430 0 1 {name=lm3f4 sig_type=std_logic lab=vss}
+T {unit 6 of 16} 90 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2430 0 0 {name=M3g
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 2400 0 1 {name=lm3g1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 500 2430 0 0 {name=lm3g2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 2460 0 1 {name=lm3g3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 2430 0 1 {name=lm3g4 sig_type=std_logic lab=vss}
+T {unit 7 of 16} 570 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2430 0 0 {name=M3h
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2400 0 1 {name=lm3h1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 980 2430 0 0 {name=lm3h2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1020 2460 0 1 {name=lm3h3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 2430 0 1 {name=lm3h4 sig_type=std_logic lab=vss}
+T {unit 8 of 16} 1050 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 2430 0 0 {name=M3i
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2400 0 1 {name=lm3i1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 1460 2430 0 0 {name=lm3i2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1500 2460 0 1 {name=lm3i3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 2430 0 1 {name=lm3i4 sig_type=std_logic lab=vss}
+T {unit 9 of 16} 1530 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 2690 0 0 {name=M3j
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 2660 0 1 {name=lm3j1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 20 2690 0 0 {name=lm3j2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 2720 0 1 {name=lm3j3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 2690 0 1 {name=lm3j4 sig_type=std_logic lab=vss}
+T {unit 10 of 16} 90 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2690 0 0 {name=M3k
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 2660 0 1 {name=lm3k1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 500 2690 0 0 {name=lm3k2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 2720 0 1 {name=lm3k3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 2690 0 1 {name=lm3k4 sig_type=std_logic lab=vss}
+T {unit 11 of 16} 570 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2690 0 0 {name=M3l
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2660 0 1 {name=lm3l1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 980 2690 0 0 {name=lm3l2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1020 2720 0 1 {name=lm3l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 2690 0 1 {name=lm3l4 sig_type=std_logic lab=vss}
+T {unit 12 of 16} 1050 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 2690 0 0 {name=M3m
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2660 0 1 {name=lm3m1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 1460 2690 0 0 {name=lm3m2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1500 2720 0 1 {name=lm3m3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 2690 0 1 {name=lm3m4 sig_type=std_logic lab=vss}
+T {unit 13 of 16} 1530 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 2950 0 0 {name=M3n
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 2920 0 1 {name=lm3n1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 20 2950 0 0 {name=lm3n2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 2980 0 1 {name=lm3n3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 2950 0 1 {name=lm3n4 sig_type=std_logic lab=vss}
+T {unit 14 of 16} 90 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2950 0 0 {name=M3o
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 2920 0 1 {name=lm3o1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 500 2950 0 0 {name=lm3o2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 2980 0 1 {name=lm3o3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 2950 0 1 {name=lm3o4 sig_type=std_logic lab=vss}
+T {unit 15 of 16} 570 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2950 0 0 {name=M3p
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2920 0 1 {name=lm3p1 sig_type=std_logic lab=fold_p}
+C {devices/lab_pin.sym} 980 2950 0 0 {name=lm3p2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1020 2980 0 1 {name=lm3p3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 2950 0 1 {name=lm3p4 sig_type=std_logic lab=vss}
+T {unit 16 of 16} 1050 2890 0 0 0.2 0.2 {}
+T {XM4 units, own instances as XM3} 0 3190 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 3280 0 0 {name=M4b
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 3250 0 1 {name=lm4b1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 20 3280 0 0 {name=lm4b2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 3310 0 1 {name=lm4b3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 3280 0 1 {name=lm4b4 sig_type=std_logic lab=vss}
+T {unit 2 of 16} 90 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3280 0 0 {name=M4c
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 3250 0 1 {name=lm4c1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 500 3280 0 0 {name=lm4c2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 3310 0 1 {name=lm4c3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 3280 0 1 {name=lm4c4 sig_type=std_logic lab=vss}
+T {unit 3 of 16} 570 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3280 0 0 {name=M4d
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3250 0 1 {name=lm4d1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 980 3280 0 0 {name=lm4d2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1020 3310 0 1 {name=lm4d3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 3280 0 1 {name=lm4d4 sig_type=std_logic lab=vss}
+T {unit 4 of 16} 1050 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 3280 0 0 {name=M4e
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3250 0 1 {name=lm4e1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 1460 3280 0 0 {name=lm4e2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1500 3310 0 1 {name=lm4e3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 3280 0 1 {name=lm4e4 sig_type=std_logic lab=vss}
+T {unit 5 of 16} 1530 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 3540 0 0 {name=M4f
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 3510 0 1 {name=lm4f1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 20 3540 0 0 {name=lm4f2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 3570 0 1 {name=lm4f3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 3540 0 1 {name=lm4f4 sig_type=std_logic lab=vss}
+T {unit 6 of 16} 90 3480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3540 0 0 {name=M4g
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 3510 0 1 {name=lm4g1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 500 3540 0 0 {name=lm4g2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 3570 0 1 {name=lm4g3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 3540 0 1 {name=lm4g4 sig_type=std_logic lab=vss}
+T {unit 7 of 16} 570 3480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3540 0 0 {name=M4h
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3510 0 1 {name=lm4h1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 980 3540 0 0 {name=lm4h2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1020 3570 0 1 {name=lm4h3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 3540 0 1 {name=lm4h4 sig_type=std_logic lab=vss}
+T {unit 8 of 16} 1050 3480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 3540 0 0 {name=M4i
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3510 0 1 {name=lm4i1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 1460 3540 0 0 {name=lm4i2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1500 3570 0 1 {name=lm4i3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 3540 0 1 {name=lm4i4 sig_type=std_logic lab=vss}
+T {unit 9 of 16} 1530 3480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 3800 0 0 {name=M4j
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 3770 0 1 {name=lm4j1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 20 3800 0 0 {name=lm4j2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 3830 0 1 {name=lm4j3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 3800 0 1 {name=lm4j4 sig_type=std_logic lab=vss}
+T {unit 10 of 16} 90 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3800 0 0 {name=M4k
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 3770 0 1 {name=lm4k1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 500 3800 0 0 {name=lm4k2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 3830 0 1 {name=lm4k3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 3800 0 1 {name=lm4k4 sig_type=std_logic lab=vss}
+T {unit 11 of 16} 570 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3800 0 0 {name=M4l
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3770 0 1 {name=lm4l1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 980 3800 0 0 {name=lm4l2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1020 3830 0 1 {name=lm4l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 3800 0 1 {name=lm4l4 sig_type=std_logic lab=vss}
+T {unit 12 of 16} 1050 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 3800 0 0 {name=M4m
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3770 0 1 {name=lm4m1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 1460 3800 0 0 {name=lm4m2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1500 3830 0 1 {name=lm4m3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1500 3800 0 1 {name=lm4m4 sig_type=std_logic lab=vss}
+T {unit 13 of 16} 1530 3740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 4060 0 0 {name=M4n
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 4030 0 1 {name=lm4n1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 20 4060 0 0 {name=lm4n2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 60 4090 0 1 {name=lm4n3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 4060 0 1 {name=lm4n4 sig_type=std_logic lab=vss}
+T {unit 14 of 16} 90 4000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 4060 0 0 {name=M4o
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 4030 0 1 {name=lm4o1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 500 4060 0 0 {name=lm4o2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 540 4090 0 1 {name=lm4o3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 4060 0 1 {name=lm4o4 sig_type=std_logic lab=vss}
+T {unit 15 of 16} 570 4000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 4060 0 0 {name=M4p
+l=16u
+w=32u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4030 0 1 {name=lm4p1 sig_type=std_logic lab=fold_n}
+C {devices/lab_pin.sym} 980 4060 0 0 {name=lm4p2 sig_type=std_logic lab=nsink}
+C {devices/lab_pin.sym} 1020 4090 0 1 {name=lm4p3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 4060 0 1 {name=lm4p4 sig_type=std_logic lab=vss}
+T {unit 16 of 16} 1050 4000 0 0 0.2 0.2 {}

@@ -83,18 +83,18 @@ C {devices/lab_pin.sym} 500 20 0 0 {name=l22 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 540 -10 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {output stage, swings to 0.3 V of vdd} 570 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 20 0 0 {name=M7
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 20 0 0 {name=M7a
 l=2u
 w=4u
 ng=1
-m=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -10 0 1 {name=l25 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 980 20 0 0 {name=l26 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1020 50 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 20 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {20 uA output sink} 1050 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 -10 0 1 {name=lm7a1 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 980 20 0 0 {name=lm7a2 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1020 50 0 1 {name=lm7a3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 20 0 1 {name=lm7a4 sig_type=std_logic lab=vss}
+T {unit 1 of 2, 20 uA output sink} 1050 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1480 20 0 0 {name=Rz
 w=0.5u
 l=40u
@@ -115,3 +115,16 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 40 250 0 0 {name=l31 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 40 310 0 0 {name=l32 sig_type=std_logic lab=out}
 T {2.5 pF Miller, crossover below the R2 input pole} 90 220 0 0 0.2 0.2 {}
+T {Output sink units. Each unit is its own instance, because the kit draws mismatch once per instance.} 0 1740 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 1830 0 0 {name=M7b
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 1800 0 1 {name=lm7b1 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=lm7b2 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 60 1860 0 1 {name=lm7b3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 1830 0 1 {name=lm7b4 sig_type=std_logic lab=vss}
+T {unit 2 of 2} 90 1770 0 0 0.2 0.2 {}

@@ -19,11 +19,11 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 60 -270 0 1 {name=l1 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 60 -270 0 1 {name=l1 sig_type=std_logic lab=pb1}
 C {devices/lab_pin.sym} 20 -240 0 0 {name=l2 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 60 -210 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 -240 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {k=1, 10 uA into PMOS reference} 90 -300 0 0 0.2 0.2 {}
+T {k=1, 10 uA into PMOS reference through XMB1C} 90 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -240 0 0 {name=MB2
 l=2u
 w=10u
@@ -819,3 +819,16 @@ C {devices/lab_pin.sym} 980 4060 0 0 {name=lm4p2 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1020 4090 0 1 {name=lm4p3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 4060 0 1 {name=lm4p4 sig_type=std_logic lab=vss}
 T {unit 16 of 16} 1050 4000 0 0 0.2 0.2 {}
+T {XMB1 is cascoded from inp, the quiet vin reference. Without it, vdd moved pbias through the Vds of XMB1 and the tail current followed.} 0 4300 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 4390 0 0 {name=MB1C
+l=1u
+w=16u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 4360 0 1 {name=lmb1c1 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 4390 0 0 {name=lmb1c2 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 60 4420 0 1 {name=lmb1c3 sig_type=std_logic lab=pb1}
+C {devices/lab_pin.sym} 60 4390 0 1 {name=lmb1c4 sig_type=std_logic lab=vss}
+T {cascode, XMB1 Vds 0.44 V} 90 4330 0 0 0.2 0.2 {}

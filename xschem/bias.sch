@@ -271,10 +271,10 @@ m=1}
 C {devices/lab_pin.sym} 1000 1030 0 0 {name=l73 sig_type=std_logic lab=vin_raw}
 C {devices/lab_pin.sym} 1000 1090 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {125 kOhm, vin 1.25 V at tt, 1.27 V at slow_hot} 1050 1000 0 0 0.2 0.2 {}
-T {Filters, 0.5 MOhm and 42 pF with the string} 0 1210 0 0 0.3 0.3 {layer=4}
+T {Filters, 0.36 MOhm and 42 pF with the string} 0 1210 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/rppd.sym} 40 1320 0 0 {name=RFV
 w=0.5u
-l=721u
+l=452u
 model=rppd
 body=vss
 spiceprefix=X
@@ -282,7 +282,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 40 1290 0 0 {name=l75 sig_type=std_logic lab=vin_raw}
 C {devices/lab_pin.sym} 40 1350 0 0 {name=l76 sig_type=std_logic lab=vin}
-T {375 kOhm} 90 1260 0 0 0.2 0.2 {}
+T {235 kOhm} 90 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1320 0 0 {name=CV
 model=cap_cmim
 w=84u
@@ -291,10 +291,10 @@ m=4
 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1290 0 0 {name=l77 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 520 1350 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {42 pF, 21 us} 570 1260 0 0 0.2 0.2 {}
+T {42 pF, 15 us} 570 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 1320 0 0 {name=RFM
 w=0.5u
-l=683u
+l=413u
 model=rppd
 body=vss
 spiceprefix=X
@@ -302,7 +302,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1000 1290 0 0 {name=l79 sig_type=std_logic lab=vmid_raw}
 C {devices/lab_pin.sym} 1000 1350 0 0 {name=l80 sig_type=std_logic lab=vmid}
-T {355 kOhm} 1050 1260 0 0 0.2 0.2 {}
+T {215 kOhm} 1050 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1480 1320 0 0 {name=CM
 model=cap_cmim
 w=84u
@@ -311,7 +311,7 @@ m=4
 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1290 0 0 {name=l81 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1480 1350 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {42 pF, 21 us} 1530 1260 0 0 0.2 0.2 {}
+T {42 pF, 15 us} 1530 1260 0 0 0.2 0.2 {}
 T {Bias line decoupling} 0 1470 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 40 1580 0 0 {name=CLO
 model=cap_cmim

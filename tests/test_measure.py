@@ -25,6 +25,30 @@ def highpass(f, corner):
 
 
 # -----------------------------------------------------------------------------
+# Levels
+# -----------------------------------------------------------------------------
+
+def test_level_db_of_a_first_order_lowpass():
+    response = first_order_lowpass(FREQUENCY, 10e3)
+    assert measure.level_db(FREQUENCY, response, 10e3) == pytest.approx(-3.0103, abs=1e-3)
+    assert measure.level_db(FREQUENCY, response, 100e3) == pytest.approx(-20.0432, abs=1e-3)
+    assert measure.level_db(FREQUENCY, 1e-3 * response, 100e3) == pytest.approx(-80.0432, abs=1e-3)
+
+
+def test_level_db_keeps_gain_above_unity_positive():
+    assert measure.level_db(FREQUENCY, 2 * np.ones_like(FREQUENCY), 1e5) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_level_db_fails_outside_data_and_on_a_zero():
+    with pytest.raises(MeasureError):
+        measure.level_db(FREQUENCY, np.ones_like(FREQUENCY), 1e9)
+    magnitude = np.ones_like(FREQUENCY)
+    magnitude[700] = 0
+    with pytest.raises(MeasureError):
+        measure.level_db(FREQUENCY, magnitude, 1e5)
+
+
+# -----------------------------------------------------------------------------
 # Spot noise
 # -----------------------------------------------------------------------------
 

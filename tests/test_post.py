@@ -102,6 +102,41 @@ def test_stability_checks_the_operating_point():
         post.stability(CASES / "ac_op_failed")
 
 
+def ripple(frequency):
+    return {"frequency": frequency, "out": 1e-3 * frequency / 1e5, "vin": 1e-4 + 0 * frequency,
+            "vmid": 2e-4 + 0 * frequency, "vint": 1e-3 + 0 * frequency, "outdc": 3e-3 + 0 * frequency}
+
+
+def test_psrr_figures_in_db(tmp_path):
+    good_op(tmp_path)
+    write(tmp_path, "psrr.data", ripple(np.logspace(3, 7, 161)))
+    figures = post.psrr(tmp_path)
+    assert figures["out_10k"] == pytest.approx(-80, abs=1e-6)
+    assert figures["out_100k"] == pytest.approx(-60, abs=1e-6)
+    assert figures["out_1m"] == pytest.approx(-40, abs=1e-6)
+    assert figures["vmid_100k"] == pytest.approx(20 * np.log10(2e-4), abs=1e-6)
+    assert figures["outdc_100k"] == pytest.approx(20 * np.log10(3e-3), abs=1e-6)
+
+
+def test_psrr_checks_the_operating_point(tmp_path):
+    good_op(tmp_path, in_error=2e-3)
+    write(tmp_path, "psrr.data", ripple(np.logspace(3, 7, 161)))
+    with pytest.raises(MeasureError, match="operating point"):
+        post.psrr(tmp_path)
+
+
+def test_psrr_fails_on_a_short_sweep_or_a_missing_node(tmp_path):
+    good_op(tmp_path)
+    write(tmp_path, "psrr.data", ripple(np.logspace(3, 5.5, 101)))
+    with pytest.raises(MeasureError, match="outside"):
+        post.psrr(tmp_path)
+    columns = ripple(np.logspace(3, 7, 161))
+    del columns["outdc"]
+    write(tmp_path, "psrr.data", columns)
+    with pytest.raises(MeasureError, match="no column outdc"):
+        post.psrr(tmp_path)
+
+
 def test_settle_voids_an_unrecovered_loop(tmp_path):
     time = np.linspace(0, 7e-3, 701)
     write(tmp_path, "params.data", {"step": 100e-6})

@@ -3,7 +3,8 @@ eletia design review
 ==========================
 
 The plan was reviewed twice against the specification and its locked rows. The
-first review gave the findings R1 to R7, the second the cases C1 to C4. Each
+first review gave the findings R1 to R7, the second the cases C1 to C4. The
+cases S1 and S2 cover supply rejection and the mismatch of arrays. Each
 finding below has its failing case, its severity, the fix now in the design or
 the reason for none, and the run or test that covers it with its result. A run
 named as ``BENCH`` is ``signoff sim signoff/eletia.toml BENCH`` or a row of
@@ -127,3 +128,28 @@ The table lists every finding by its key.
      - ``vint`` is within 28 mV of ``vmid`` at 5 ms at every corner
        (``settle``, figure ``vint_5ms_mv``), most of it the servo's static
        offset.
+   * - S1
+     - ``vin`` and ``vmid`` were dividers of the supply with a 7.5 kHz
+       filter. A 1 mV ripple at 100 kHz put about 100 pA on the input, a
+       third of the input noise over the band, and ``out`` followed ``vdd`` at
+       -8 dB at 10 kHz.
+     - high
+     - ``vin`` and ``vmid`` are the core current in a cascoded resistor string
+       with a 15 us filter, and MS has its own start-up divider. XMB1 of
+       ota_int is cascoded from ``inp``, so ``pbias`` and the tail current no
+       longer follow ``vdd``.
+     - Row ``supply_rejection`` (``psrr``, 1 uA): -64.6, -66.6, -56.0 and
+       -63.3 dB at 100 kHz at tt, slow, slow_hot and fast, against -19.8 to
+       -18.7 dB before. Rows ``startup`` (58 to 84 us) and ``noise_100k``
+       (209 to 251 fA/rtHz) still pass.
+   * - S2
+     - Arrays written as one instance with m (ota_int XM3 and XM4 at m=16,
+       diff_amp_opamp XM5 and XM7, servo_opamp XM7) draw one mismatch for
+       all their units, so a mismatch run shows one large device rather than
+       the spread of the array.
+     - medium
+     - Every unit is its own instance of the same size. Only the filter
+       capacitors keep m.
+     - Row ``f_low_mismatch`` (20 samples) passes, 1.53 to 1.74 kHz at tt,
+       and ``in`` stays within 0.46 mV of ``vin`` in every sample
+       (``op_in_mv``).

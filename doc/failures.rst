@@ -120,6 +120,79 @@ by 6 mV for a fraction of a microsecond, so the start-up figure read 106 us.
 Each bias line now has 2 pF to ground at the reference, and the figure is
 81 us.
 
+1.13 Supply ripple through the references
+-----------------------------------------
+``vin`` was 0.4 of the supply and ``vmid`` half of it, each a divider with a
+7.5 kHz filter. A ripple on ``vdd`` reached ``out`` at -8.0, -19.8 and -9.7 dB
+at 10 kHz, 100 kHz and 1 MHz (``psrr`` at tt, 1 uA), about 100 nA per volt
+referred to the input at 100 kHz. The paths were split with a hand run of the
+same deck at tt in which every block had its own supply and a series source
+in each reference and bias line. The table gives each path at 100 kHz as volts
+at ``out`` per volt of ``vdd``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Share
+   * - ``vin`` (-30 dB) into the integrator's non-inverting input, gain 4.5
+     - 0.138
+   * - ``vmid`` (-28.5 dB) into the differentiator reference
+     - 0.054
+   * - ``vmid`` into the servo reference, through ``outdc`` and the MEPR
+       conductance into ``in``
+     - 0.046
+   * - ota_int's own supply
+     - 0.0070
+   * - servo_filter's own supply
+     - 0.0034
+   * - diff_amp's own supply
+     - 0.0015
+   * - bias core and lines
+     - 0.0007
+
+The two reference paths partly cancel, so the shares add to more than the
+total of 0.103. ``vin`` and ``vmid`` are now the 10 uA reference current in a
+cascoded resistor string (125 and 20 kOhm), filtered by 0.36 MOhm and 42 pF.
+They follow the Vgs of MN1 over corners and no longer the supply: ``vin`` is
+1.25 V at tt, 1.34 V at slow, 1.27 V at slow_hot and 1.15 V at fast, and
+``vmid`` is 0.2 V above it.
+
+1.14 Integrator OTA tail and the supply
+---------------------------------------
+With the references fixed, ota_int's own supply path still gave -43 dB at
+100 kHz at tt. XMB1 sinks the 10 uA that sets ``pbias``, and its drain
+followed ``vdd`` through XMB2, so its output conductance moved the tail
+current by about 5 uA per volt. The tail node then moved, and the 3.4 pF
+gate-source capacitance of each side of the input pair put that onto ``in``.
+A hand run with an ideal tail source confirmed the path. A cascoded tail was
+tried first and gained only 1.4 dB, because ``pbias`` still moved. XMB1 now has
+a cascode, XMB1C, whose gate is ``inp``, the quiet ``vin``. ota_int's own path
+is -58 dB at 100 kHz at tt, and the tail is not cascoded, so the input pair
+keeps its headroom at 3.0 V.
+
+1.15 Start-up with a reference-derived ``vin``
+----------------------------------------------
+The start-up device MS had its gate on ``vin``. With ``vin`` now taken from
+the reference current it stays at 0 V until the core runs, so MS has its own
+divider from ``vdd``. With the first filter, 0.5 MOhm and 42 pF (21 us),
+``vin`` and ``vmid`` reached 5% only after 105 us at slow and 102 us at
+slow_hot (``startup``), since the string starts only once the core runs.
+The filter is now 15 us, and the row reads 58 to 84 us. The filter resistor
+makes more noise at the shorter time constant, and ``noise`` at tt reads
+231.8 fA/rtHz against 228.1 before. 56 pF with 0.27 MOhm gained only
+0.7 fA/rtHz and slowed start-up to 91 us at slow, so it was not kept.
+
+1.16 Mismatch of arrays drawn with m
+------------------------------------
+ota_int's folding sinks XM3 and XM4 were one m=16 instance each, and the
+kit draws the width and length mismatch of an instance once, so the array
+behaved as one large device with 16 times its current and the same random
+offset in every unit. The same held for XM5 (m=4) and XM7 (m=18) of
+diff_amp_opamp and XM7 (m=2) of servo_opamp. Every unit is now its own
+instance of the same size. Only the filter capacitors CV and CM keep m=4,
+because they are not matched to anything.
+
 2. Bench failures
 =================
 

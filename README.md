@@ -21,7 +21,7 @@ with sg13_hv MOS, rppd resistors and cap_cmim capacitors only.
           +--[ mepr ]-+---------------------------+
            16 elements, itune                      (outdc = vin + chord)
 
- [bias]  vin = 0.4 vdd, vmid = vdd/2, three 10 uA bias lines, start-up
+ [bias]  vin 1.25 V, vmid 1.45 V, three 10 uA bias lines, start-up
 ```
 
 The photodiode draws its current out of `in`. The folded-cascode OTA integrates
@@ -31,6 +31,10 @@ the MEPR supplies the DC current. The servo is a unity inverter followed by an
 H(s) integrator with gamma = C1/C2 = 64 and a zero from Ra, which is four
 tracking pseudo-resistor elements. Ra's conductance rises with the voltage
 across it, which recovers the loop after a large step.
+
+The references `vin` and `vmid` are the bias core's current in a cascoded
+resistor string, filtered to 15 us, so they follow the Vgs of the core over
+corners and not the supply.
 
 ## Results
 

@@ -189,7 +189,7 @@ m=1}
 C {devices/lab_pin.sym} 1000 510 0 0 {name=l51 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {0.83 MOhm, MS gate at 0.4 vdd} 1050 480 0 0 0.2 0.2 {}
-T {vin is the reference current in a resistor, cascoded so that vdd stays out of it.} 0 690 0 0 0.3 0.3 {layer=4}
+T {vin and vmid are the reference current in a resistor string, cascoded so that vdd stays out of it.} 0 690 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 800 0 0 {name=MPR
 l=4u
 w=16u
@@ -211,7 +211,7 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l57 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l58 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l59 sig_type=std_logic lab=vin_raw}
+C {devices/lab_pin.sym} 540 830 0 1 {name=l59 sig_type=std_logic lab=vmid_raw}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {cascode, matches MPB} 570 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 800 0 0 {name=MNC
@@ -249,7 +249,18 @@ m=1}
 C {devices/lab_pin.sym} 40 1030 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 40 1090 0 0 {name=l70 sig_type=std_logic lab=pcas_top}
 T {60 kOhm, 0.6 V across MPR} 90 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1060 0 0 {name=RV
+C {sg13g2_pr/rppd.sym} 520 1060 0 0 {name=RM
+w=1u
+l=78u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 520 1030 0 0 {name=l71 sig_type=std_logic lab=vmid_raw}
+C {devices/lab_pin.sym} 520 1090 0 0 {name=l72 sig_type=std_logic lab=vin_raw}
+T {20 kOhm, vmid 0.2 V above vin} 570 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 1060 0 0 {name=RV
 w=1u
 l=488u
 model=rppd
@@ -257,10 +268,10 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 520 1030 0 0 {name=l71 sig_type=std_logic lab=vin_raw}
-C {devices/lab_pin.sym} 520 1090 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {125 kOhm, vin 1.25 V at tt, 1.27 V at slow_hot} 570 1000 0 0 0.2 0.2 {}
-T {vin filter, 0.36 MOhm and 42 pF with RV} 0 1210 0 0 0.3 0.3 {layer=4}
+C {devices/lab_pin.sym} 1000 1030 0 0 {name=l73 sig_type=std_logic lab=vin_raw}
+C {devices/lab_pin.sym} 1000 1090 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {125 kOhm, vin 1.25 V at tt, 1.27 V at slow_hot} 1050 1000 0 0 0.2 0.2 {}
+T {Filters, 0.36 MOhm and 42 pF with the string} 0 1210 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/rppd.sym} 40 1320 0 0 {name=RFV
 w=0.5u
 l=452u
@@ -269,8 +280,8 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 40 1290 0 0 {name=l73 sig_type=std_logic lab=vin_raw}
-C {devices/lab_pin.sym} 40 1350 0 0 {name=l74 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 40 1290 0 0 {name=l75 sig_type=std_logic lab=vin_raw}
+C {devices/lab_pin.sym} 40 1350 0 0 {name=l76 sig_type=std_logic lab=vin}
 T {235 kOhm} 90 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1320 0 0 {name=CV
 model=cap_cmim
@@ -278,88 +289,76 @@ w=84u
 l=84u
 m=4
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1290 0 0 {name=l75 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 520 1350 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 1290 0 0 {name=l77 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 520 1350 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {42 pF, 15 us} 570 1260 0 0 0.2 0.2 {}
-T {vmid stays at half the supply, because the servo recovers only while vint at its rail maps to a servo inverter output of 0 V.} 0 1470 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/rppd.sym} 40 1580 0 0 {name=RM1
+C {sg13g2_pr/rppd.sym} 1000 1320 0 0 {name=RFM
 w=0.5u
-l=1946u
+l=413u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 40 1550 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 40 1610 0 0 {name=l78 sig_type=std_logic lab=vmid}
-T {1 MOhm, 0.5 MOhm Thevenin} 90 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1580 0 0 {name=RM2
-w=0.5u
-l=1946u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 520 1550 0 0 {name=l79 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 520 1610 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {matched to XRM1} 570 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1580 0 0 {name=CM
+C {devices/lab_pin.sym} 1000 1290 0 0 {name=l79 sig_type=std_logic lab=vmid_raw}
+C {devices/lab_pin.sym} 1000 1350 0 0 {name=l80 sig_type=std_logic lab=vmid}
+T {215 kOhm} 1050 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1480 1320 0 0 {name=CM
 model=cap_cmim
 w=84u
 l=84u
 m=4
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1550 0 0 {name=l81 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1000 1610 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {42 pF, 21 us with the divider} 1050 1520 0 0 0.2 0.2 {}
-T {Bias line decoupling} 0 1730 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 40 1840 0 0 {name=CLO
+C {devices/lab_pin.sym} 1480 1290 0 0 {name=l81 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 1480 1350 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {42 pF, 15 us} 1530 1260 0 0 0.2 0.2 {}
+T {Bias line decoupling} 0 1470 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 40 1580 0 0 {name=CLO
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 1810 0 0 {name=l83 sig_type=std_logic lab=nbias_ota}
-C {devices/lab_pin.sym} 40 1870 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {2 pF, holds the line through output slews of the blocks} 90 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1840 0 0 {name=CLD
+C {devices/lab_pin.sym} 40 1550 0 0 {name=l83 sig_type=std_logic lab=nbias_ota}
+C {devices/lab_pin.sym} 40 1610 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {2 pF, holds the line through output slews of the blocks} 90 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1580 0 0 {name=CLD
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1810 0 0 {name=l85 sig_type=std_logic lab=nbias_diff}
-C {devices/lab_pin.sym} 520 1870 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {2 pF, as CLO} 570 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1840 0 0 {name=CLS
+C {devices/lab_pin.sym} 520 1550 0 0 {name=l85 sig_type=std_logic lab=nbias_diff}
+C {devices/lab_pin.sym} 520 1610 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {2 pF, as CLO} 570 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1580 0 0 {name=CLS
 model=cap_cmim
 w=36.5u
 l=36.5u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1810 0 0 {name=l87 sig_type=std_logic lab=nbias_servo}
-C {devices/lab_pin.sym} 1000 1870 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {2 pF, as CLO} 1050 1780 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 1990 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 40 2100 0 0 {name=CWlo
+C {devices/lab_pin.sym} 1000 1550 0 0 {name=l87 sig_type=std_logic lab=nbias_servo}
+C {devices/lab_pin.sym} 1000 1610 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {2 pF, as CLO} 1050 1520 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 1730 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 40 1840 0 0 {name=CWlo
 model=cparasitic
 C=50f
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 2070 0 0 {name=l89 sig_type=std_logic lab=nbias_ota}
-C {devices/lab_pin.sym} 40 2130 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {bias line to ota_int} 70 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 340 2100 0 0 {name=CWld
+C {devices/lab_pin.sym} 40 1810 0 0 {name=l89 sig_type=std_logic lab=nbias_ota}
+C {devices/lab_pin.sym} 40 1870 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {bias line to ota_int} 70 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 340 1840 0 0 {name=CWld
 model=cparasitic
 C=50f
 spiceprefix=X}
-C {devices/lab_pin.sym} 340 2070 0 0 {name=l91 sig_type=std_logic lab=nbias_diff}
-C {devices/lab_pin.sym} 340 2130 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {bias line to diff_amp} 370 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 2100 0 0 {name=CWls
+C {devices/lab_pin.sym} 340 1810 0 0 {name=l91 sig_type=std_logic lab=nbias_diff}
+C {devices/lab_pin.sym} 340 1870 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {bias line to diff_amp} 370 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1840 0 0 {name=CWls
 model=cparasitic
 C=50f
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 2070 0 0 {name=l93 sig_type=std_logic lab=nbias_servo}
-C {devices/lab_pin.sym} 640 2130 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {bias line to servo_filter} 670 2040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 640 1810 0 0 {name=l93 sig_type=std_logic lab=nbias_servo}
+C {devices/lab_pin.sym} 640 1870 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {bias line to servo_filter} 670 1780 0 0 0.2 0.2 {}

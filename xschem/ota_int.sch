@@ -832,3 +832,39 @@ C {devices/lab_pin.sym} 20 4390 0 0 {name=lmb1c2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 60 4420 0 1 {name=lmb1c3 sig_type=std_logic lab=pb1}
 C {devices/lab_pin.sym} 60 4390 0 1 {name=lmb1c4 sig_type=std_logic lab=vss}
 T {cascode, XMB1 Vds 0.44 V} 90 4330 0 0 0.2 0.2 {}
+T {Output clamp. vint is held near twice vmid, so that the servo inverter does not clip while the loop recovers from a step.} 0 4630 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 4720 0 0 {name=MB9
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 4690 0 1 {name=lmb91 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 4720 0 0 {name=lmb92 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 60 4750 0 1 {name=lmb93 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 60 4720 0 1 {name=lmb94 sig_type=std_logic lab=vdd}
+T {10 uA, same reference as XMT} 90 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 4720 0 0 {name=RG
+w=1u
+l=859u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 520 4690 0 0 {name=lrg1 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 520 4750 0 0 {name=lrg2 sig_type=std_logic lab=vss}
+T {220 kOhm, 2.2 V at tt} 570 4660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 4720 0 0 {name=MK
+l=1u
+w=200u
+ng=20
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4690 0 1 {name=lmk1 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 980 4720 0 0 {name=lmk2 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 1020 4750 0 1 {name=lmk3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 4720 0 1 {name=lmk4 sig_type=std_logic lab=out}
+T {off in use, sinks the full output current near 2.8 V} 1050 4660 0 0 0.2 0.2 {}

@@ -4,7 +4,8 @@ eletia design review
 
 The plan was reviewed twice against the specification and its locked rows. The
 first review gave the findings R1 to R7, the second the cases C1 to C4. The
-cases S1 and S2 cover supply rejection and the mismatch of arrays. Each
+cases S1 to S3 cover supply rejection, the mismatch of arrays and the servo
+recovery with a reference that no longer follows the supply. Each
 finding below has its failing case, its severity, the fix now in the design or
 the reason for none, and the run or test that covers it with its result. A run
 named as ``BENCH`` is ``signoff sim signoff/eletia.toml BENCH`` or a row of
@@ -153,3 +154,14 @@ The table lists every finding by its key.
      - Row ``f_low_mismatch`` (20 samples) passes, 1.53 to 1.74 kHz at tt,
        and ``in`` stays within 0.46 mV of ``vin`` in every sample
        (``op_in_mv``).
+   * - S3
+     - With ``vmid`` fixed and below half the supply, ``vint`` at its upper
+       rail drives the servo inverter below ground. The inverter clips, the
+       Ra gate taps rise and the loop does not recover from a 0 to 1 uA step
+       (tt and fast).
+     - high
+     - An output clamp in ota_int (XMK with XMB9 and XRG) holds ``vint`` near
+       2 ``vmid``, where the inverter output is 0 V as in the original design.
+     - Rows ``settling`` and ``settling_fall`` at all four corners. At tt
+       the loop was back 2.0 ms after the step (``settle``, hand read of
+       ``vint``), at slow_hot 4.2 ms.

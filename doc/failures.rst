@@ -193,6 +193,26 @@ diff_amp_opamp and XM7 (m=2) of servo_opamp. Every unit is now its own
 instance of the same size. Only the filter capacitors CV and CM keep m=4,
 because they are not matched to anything.
 
+1.17 Servo recovery with a fixed ``vmid``
+-----------------------------------------
+With ``vmid`` taken from the reference, the 0 to 1 uA step no longer
+recovered at tt (``settle``): at 5 ms ``vint`` was still at 3.30 V, ``in``
+450 mV below ``vin``, and ``outdc`` moved 6 mV/ms. Once ``vint`` sits at its
+rail, the servo inverter wants an output of 2 ``vmid`` - ``vdd``, which is
+-0.41 V at tt and -0.93 V at fast. The inverter clips at 0 V, its summing node
+rises by half the difference, and the gate taps of Ra rise with it, which
+starves the Ra elements. With ``vmid`` at half the supply this difference was
+0 V at every corner. Putting ``vmid`` back on a supply divider brought the
+supply rejection back to -19.6 to -22.6 dB at 100 kHz (``psrr``), so that was
+not kept. ota_int now has an output clamp: XMK, a 200/1 um PMOS from ``vint``
+to ground whose gate is 10 uA in 220 kOhm (XMB9, XRG), so it takes the full
+output current near 2 ``vmid``. It held ``vint`` at 2.90, 2.63 and 2.86 V at
+tt, fast and slow_hot, against 2 ``vmid`` of 2.89, 2.67 and 2.94 V, and the
+loop was back at 2.0, 3.4 and 4.2 ms. At slow 2 ``vmid`` is above the supply
+and the clamp stays off. A first gate voltage of 1.9 V clamped 0.3 V too low,
+and the step then failed at slow_hot and fast. The clamp is off in use, since
+its gate sits 0.6 V or more below the largest ``vint`` of the swing row.
+
 2. Bench failures
 =================
 

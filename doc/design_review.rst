@@ -139,10 +139,10 @@ The table lists every finding by its key.
        with a 15 us filter, and MS has its own start-up divider. XMB1 of
        ota_int is cascoded from ``inp``, so ``pbias`` and the tail current no
        longer follow ``vdd``.
-     - Row ``supply_rejection`` (``psrr``, 1 uA): -64.6, -66.6, -56.0 and
-       -63.3 dB at 100 kHz at tt, slow, slow_hot and fast, against -19.8 to
-       -18.7 dB before. Rows ``startup`` (58 to 84 us) and ``noise_100k``
-       (209 to 251 fA/rtHz) still pass.
+     - Row ``supply_rejection`` (``psrr``, 1 uA): -64.7, -66.3, -56.1 and
+       -63.4 dB at 100 kHz at tt, slow, slow_hot and fast, against -19.8 to
+       -18.7 dB before. Rows ``startup`` (55 to 84 us) and ``noise_100k``
+       (208 to 251 fA/rtHz) still pass.
    * - S2
      - Arrays written as one instance with m (ota_int XM3 and XM4 at m=16,
        diff_amp_opamp XM5 and XM7, servo_opamp XM7) draw one mismatch for
@@ -151,7 +151,7 @@ The table lists every finding by its key.
      - medium
      - Every unit is its own instance of the same size. Only the filter
        capacitors keep m.
-     - Row ``f_low_mismatch`` (20 samples) passes, 1.53 to 1.74 kHz at tt,
+     - Row ``f_low_mismatch`` (20 samples) passes, 1.46 to 1.75 kHz at tt,
        and ``in`` stays within 0.46 mV of ``vin`` in every sample
        (``op_in_mv``).
    * - S3

@@ -178,9 +178,9 @@ the reference current it stays at 0 V until the core runs, so MS has its own
 divider from ``vdd``. With the first filter, 0.5 MOhm and 42 pF (21 us),
 ``vin`` and ``vmid`` reached 5% only after 105 us at slow and 102 us at
 slow_hot (``startup``), since the string starts only once the core runs.
-The filter is now 15 us, and the row reads 58 to 84 us. The filter resistor
+The filter is now 15 us, and the row reads 55 to 84 us. The filter resistor
 makes more noise at the shorter time constant, and ``noise`` at tt reads
-231.8 fA/rtHz against 228.1 before. 56 pF with 0.27 MOhm gained only
+231.7 fA/rtHz against 228.1 before. 56 pF with 0.27 MOhm gained only
 0.7 fA/rtHz and slowed start-up to 91 us at slow, so it was not kept.
 
 1.16 Mismatch of arrays drawn with m

@@ -34,41 +34,49 @@ across it, which recovers the loop after a large step.
 
 The references `vin` and `vmid` are the bias core's current in a cascoded
 resistor string, filtered to 15 us, so they follow the Vgs of the core over
-corners and not the supply.
+corners and not the supply. Because `vmid` no longer sits at half the
+supply, the integrator OTA clamps `vint` near twice `vmid`, where the servo
+inverter's output reaches 0 V and the Ra elements recover the loop.
 
 ## Results
 
 The table gives every row of the specification and the project's own rows, from
-`signoff run signoff/eletia.toml` (the `make test` run) on the schematic
+`signoff sim signoff/eletia.toml BENCH` runs of every bench on the schematic
 netlists with estimated wire loads, at the four locked corners: tt (3.3 V,
 27 C), slow (ss, 3.0 V, -40 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs)
-and fast (ff, 3.6 V, 85 C, bcs). Rows at 0 and 1 uA give the worse of the two. No figure comes from an extracted
-layout yet, and none from the model, which is not built.
+and fast (ff, 3.6 V, 85 C, bcs). Rows at 0 and 1 uA give the worse of the two.
+No figure comes from an extracted layout yet, and none from the model, which
+is not built.
 
 | Row | Limit | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|
-| zt_100k, transimpedance at 100 kHz, 0 and 1 uA | 0.8 to 1.2 MOhm | 1.02 | 1.11 | 1.12 | 0.912 | met |
-| f_high, upper -3 dB, 0 and 1 uA | at least 1 MHz | 1.60 | 1.40 | 1.32 | 1.85 | met |
-| f_low, lower cutoff at 1 uA | 0.8 to 3.2 kHz | 1.62 | 1.32 | 1.25 | 1.87 | met |
-| f_low_mismatch, 20 samples at tt | 0.8 to 3.2 kHz | 1.44 to 1.74 | | | | met |
-| peaking, 0 and 1 uA | at most 1 dB | 0.048 | 0.085 | 0.082 | 0.023 | met |
-| noise_100k, at 1 uA | at most 300 fA/rtHz | 228 | 206 | 235 | 246 | met |
-| noise_100k_typical (stretch) | at most 180 fA/rtHz | 228 | | | | missed by 48, printed only |
-| settling, 0 to 1 uA step, error from 5 ms | at most 10 mV | 0.0015 | 0.0012 | 0.0072 | 0.0015 | met |
+| zt_100k, transimpedance at 100 kHz, 0 and 1 uA | 0.8 to 1.2 MOhm | 1.01 | 1.11 | 1.12 | 0.911 | met |
+| f_high, upper -3 dB, 0 and 1 uA | at least 1 MHz | 1.57 | 1.37 | 1.29 | 1.78 | met |
+| f_low, lower cutoff at 1 uA | 0.8 to 3.2 kHz | 1.62 | 1.32 | 1.25 | 1.88 | met |
+| f_low_mismatch, 20 samples at tt | 0.8 to 3.2 kHz | 1.46 to 1.75 | | | | met |
+| peaking, 0 and 1 uA | at most 1 dB | 0.049 | 0.087 | 0.084 | 0.025 | met |
+| noise_100k, at 1 uA | at most 300 fA/rtHz | 232 | 208 | 237 | 251 | met |
+| noise_100k_typical (stretch) | at most 180 fA/rtHz | 232 | | | | missed by 52, printed only |
+| settling, 0 to 1 uA step, error from 5 ms | at most 10 mV | 0.0016 | 0.0010 | 0.0099 | 0.0019 | met |
 | dc_range (stretch), 2 uA at 3.0 V | 0.8 to 1.2 MOhm | no value | no value | no value | no value | missed, not planned for |
-| pulse_typical, 100 nA for 5 us | 0.8 to 1.2 | 0.957 | | | | met |
-| pulse | 0.8 to 1.2 | 0.957 | 1.05 | 1.08 | 0.865 | met |
-| pm_integrator | at least 45 deg | 65.4 | 65.5 | 64.5 | 62.1 | met |
-| pm_differentiator | at least 45 deg | 99.0 | 107 | 97.4 | 91.7 | met |
-| pm_servo (inverter and integrator) | at least 45 deg | 82.3 | 83.1 | 83.1 | 81.8 | met |
-| startup, 10 us ramp | at most 100 us | 68.6 | 81.2 | 82.8 | 57.3 | met |
-| power, tuning current included | at most 5 mW | 2.08 | | | | met |
+| pulse_typical, 100 nA for 5 us | 0.8 to 1.2 | 0.956 | | | | met |
+| pulse | 0.8 to 1.2 | 0.956 | 1.05 | 1.08 | 0.863 | met |
+| pm_integrator | at least 45 deg | 67.3 | 67.7 | 66.5 | 64.1 | met |
+| pm_differentiator | at least 45 deg | 98.7 | 107 | 97.4 | 91.3 | met |
+| pm_servo (inverter and integrator) | at least 45 deg | 82.4 | 83.0 | 83.1 | 81.9 | met |
+| startup, 10 us ramp | at most 100 us | 69.2 | 84.4 | 80.8 | 55.3 | met |
+| power, tuning current included | at most 5 mW | 2.10 | | | | met |
 | model_noise | at most 20 % | | | | | open, model not built |
-| settling_fall, 1 to 0 uA step (own) | at most 10 mV | 0.0000015 | 0.0000074 | 0.00026 | 0.000012 | met |
+| settling_fall, 1 to 0 uA step (own) | at most 10 mV | 0.0000088 | 0.0000027 | 0.00042 | 0.000018 | met |
 | startup_slow_ramp, 10 ms ramp (own) | at most 100 us | 0 | 0 | 0 | 0 | met |
-| swing_distortion, 100 nA peak at 20 kHz (own) | at most 1 % | 0.054 | 0.060 | 0.028 | 0.056 | met |
+| swing_distortion, 100 nA peak at 20 kHz (own) | at most 1 % | 0.063 | 0.063 | 0.033 | 0.082 | met |
 | mepr_chord at 1 uA, -40 to 85 C (own) | at most 1.0 V | 0.548 | 0.575 | 0.575 | 0.516 | met |
-| startup_loop, whole TIA after a 10 us ramp (own) | at most 3000 us | 1260 | 1070 | 2120 | 1380 | met |
+| startup_loop, whole TIA after a 10 us ramp (own) | at most 3000 us | 1200 | 906 | 1760 | 1510 | met |
+| supply_rejection, `out` per volt of `vdd` at 100 kHz, 1 uA (own) | at most -40 dB | -64.7 | -66.3 | -56.1 | -63.4 | met |
+
+The supply rejection bench also prints `out` at 10 kHz and 1 MHz, which no
+row limits. They read -49.6, -48.1, -49.6 and -50.7 dB at 10 kHz and -12.3,
+-11.7, -9.7 and -13.1 dB at 1 MHz, at tt, slow, slow_hot and fast.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The design
 is not signed off: the model, the drawn MEPR, the planted faults and the

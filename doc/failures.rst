@@ -192,6 +192,34 @@ offset in every unit. The same held for XM5 (m=4) and XM7 (m=18) of
 diff_amp_opamp and XM7 (m=2) of servo_opamp. Every unit is now its own
 instance of the same size. Only the filter capacitors CV and CM keep m=4,
 because they are not matched to anything.
+The table gives the 20 mismatch samples of ``ac`` at tt with 1 uA, before the
+change, with the unit instances alone (a run of the unit netlists with the
+old references, outside the project's configuration), and with the final
+design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - ``in`` - ``vin`` (mV)
+     - ``vint`` - ``vmid`` (mV)
+     - f_low (kHz)
+   * - m arrays
+     - -0.50 to 0.64, sigma 0.32
+     - 12.6 to 21.5, sigma 2.3
+     - 1.44 to 1.74
+   * - unit instances
+     - -0.43 to 0.80, sigma 0.31
+     - 11.9 to 22.3, sigma 2.7
+     - 1.47 to 1.71
+   * - final design
+     - -0.27 to 0.46, sigma 0.19
+     - 12.5 to 29.0, sigma 3.7
+     - 1.46 to 1.75
+
+The spread stays about the same, which suggests that the kit already scales
+the draw of an m instance by its size, but each sample now holds separate
+draws for each unit, as a drawn array does.
 
 1.17 Servo recovery with a fixed ``vmid``
 -----------------------------------------

@@ -120,6 +120,127 @@ by 6 mV for a fraction of a microsecond, so the start-up figure read 106 us.
 Each bias line now has 2 pF to ground at the reference, and the figure is
 81 us.
 
+1.13 Supply ripple through the references
+-----------------------------------------
+``vin`` was 0.4 of the supply and ``vmid`` half of it, each a divider with a
+7.5 kHz filter. A ripple on ``vdd`` reached ``out`` at -8.0, -19.8 and -9.7 dB
+at 10 kHz, 100 kHz and 1 MHz (``psrr`` at tt, 1 uA), about 100 nA per volt
+referred to the input at 100 kHz. The paths were split with a hand run of the
+same deck at tt in which every block had its own supply and a series source
+in each reference and bias line. The table gives each path at 100 kHz as volts
+at ``out`` per volt of ``vdd``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Share
+   * - ``vin`` (-30 dB) into the integrator's non-inverting input, gain 4.5
+     - 0.138
+   * - ``vmid`` (-28.5 dB) into the differentiator reference
+     - 0.054
+   * - ``vmid`` into the servo reference, through ``outdc`` and the MEPR
+       conductance into ``in``
+     - 0.046
+   * - ota_int's own supply
+     - 0.0070
+   * - servo_filter's own supply
+     - 0.0034
+   * - diff_amp's own supply
+     - 0.0015
+   * - bias core and lines
+     - 0.0007
+
+The two reference paths partly cancel, so the shares add to more than the
+total of 0.103. ``vin`` and ``vmid`` are now the 10 uA reference current in a
+cascoded resistor string (125 and 20 kOhm), filtered by 0.36 MOhm and 42 pF.
+They follow the Vgs of MN1 over corners and no longer the supply: ``vin`` is
+1.25 V at tt, 1.34 V at slow, 1.27 V at slow_hot and 1.15 V at fast, and
+``vmid`` is 0.2 V above it.
+
+1.14 Integrator OTA tail and the supply
+---------------------------------------
+With the references fixed, ota_int's own supply path still gave -43 dB at
+100 kHz at tt. XMB1 sinks the 10 uA that sets ``pbias``, and its drain
+followed ``vdd`` through XMB2, so its output conductance moved the tail
+current by about 5 uA per volt. The tail node then moved, and the 3.4 pF
+gate-source capacitance of each side of the input pair put that onto ``in``.
+A hand run with an ideal tail source confirmed the path. A cascoded tail was
+tried first and gained only 1.4 dB, because ``pbias`` still moved. XMB1 now has
+a cascode, XMB1C, whose gate is ``inp``, the quiet ``vin``. ota_int's own path
+is -58 dB at 100 kHz at tt, and the tail is not cascoded, so the input pair
+keeps its headroom at 3.0 V.
+
+1.15 Start-up with a reference-derived ``vin``
+----------------------------------------------
+The start-up device MS had its gate on ``vin``. With ``vin`` now taken from
+the reference current it stays at 0 V until the core runs, so MS has its own
+divider from ``vdd``. With the first filter, 0.5 MOhm and 42 pF (21 us),
+``vin`` and ``vmid`` reached 5% only after 105 us at slow and 102 us at
+slow_hot (``startup``), since the string starts only once the core runs.
+The filter is now 15 us, and the row reads 55 to 84 us. The filter resistor
+makes more noise at the shorter time constant, and ``noise`` at tt reads
+231.7 fA/rtHz against 228.1 before. 56 pF with 0.27 MOhm gained only
+0.7 fA/rtHz and slowed start-up to 91 us at slow, so it was not kept.
+
+1.16 Mismatch of arrays drawn with m
+------------------------------------
+ota_int's folding sinks XM3 and XM4 were one m=16 instance each, and the
+kit draws the width and length mismatch of an instance once, so the array
+behaved as one large device with 16 times its current and the same random
+offset in every unit. The same held for XM5 (m=4) and XM7 (m=18) of
+diff_amp_opamp and XM7 (m=2) of servo_opamp. Every unit is now its own
+instance of the same size. Only the filter capacitors CV and CM keep m=4,
+because they are not matched to anything.
+The table gives the 20 mismatch samples of ``ac`` at tt with 1 uA, before the
+change, with the unit instances alone (a run of the unit netlists with the
+old references, outside the project's configuration), and with the final
+design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - ``in`` - ``vin`` (mV)
+     - ``vint`` - ``vmid`` (mV)
+     - f_low (kHz)
+   * - m arrays
+     - -0.50 to 0.64, sigma 0.32
+     - 12.6 to 21.5, sigma 2.3
+     - 1.44 to 1.74
+   * - unit instances
+     - -0.43 to 0.80, sigma 0.31
+     - 11.9 to 22.3, sigma 2.7
+     - 1.47 to 1.71
+   * - final design
+     - -0.27 to 0.46, sigma 0.19
+     - 12.5 to 29.0, sigma 3.7
+     - 1.46 to 1.75
+
+The spread stays about the same, which suggests that the kit already scales
+the draw of an m instance by its size, but each sample now holds separate
+draws for each unit, as a drawn array does.
+
+1.17 Servo recovery with a fixed ``vmid``
+-----------------------------------------
+With ``vmid`` taken from the reference, the 0 to 1 uA step no longer
+recovered at tt (``settle``): at 5 ms ``vint`` was still at 3.30 V, ``in``
+450 mV below ``vin``, and ``outdc`` moved 6 mV/ms. Once ``vint`` sits at its
+rail, the servo inverter wants an output of 2 ``vmid`` - ``vdd``, which is
+-0.41 V at tt and -0.93 V at fast. The inverter clips at 0 V, its summing node
+rises by half the difference, and the gate taps of Ra rise with it, which
+starves the Ra elements. With ``vmid`` at half the supply this difference was
+0 V at every corner. Putting ``vmid`` back on a supply divider brought the
+supply rejection back to -19.6 to -22.6 dB at 100 kHz (``psrr``), so that was
+not kept. ota_int now has an output clamp: XMK, a 200/1 um PMOS from ``vint``
+to ground whose gate is 10 uA in 220 kOhm (XMB9, XRG), so it takes the full
+output current near 2 ``vmid``. It held ``vint`` at 2.90, 2.63 and 2.86 V at
+tt, fast and slow_hot, against 2 ``vmid`` of 2.89, 2.67 and 2.94 V, and the
+loop was back at 2.0, 3.4 and 4.2 ms. At slow 2 ``vmid`` is above the supply
+and the clamp stays off. A first gate voltage of 1.9 V clamped 0.3 V too low,
+and the step then failed at slow_hot and fast. The clamp is off in use, since
+its gate sits 0.6 V or more below the largest ``vint`` of the swing row.
+
 2. Bench failures
 =================
 

@@ -10,18 +10,7 @@ C {devices/iopin.sym} -440 -270 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -440 -240 0 0 {name=p3 lab=a}
 C {devices/iopin.sym} -440 -210 0 0 {name=p4 lab=b}
 C {devices/iopin.sym} -440 -180 0 0 {name=p5 lab=itune}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 -240 0 0 {name=Mt
-l=2u
-w=100u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 60 -270 0 1 {name=l1 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 20 -240 0 0 {name=l2 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 60 -210 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 60 -240 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {tuning diode, 5 nA per square at 0.25 uA} 90 -300 0 0 0.2 0.2 {}
+T {tuning diode: one unit in each element} -480 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 -240 0 0 {name=Ct
 model=cap_cmim
 w=20u

@@ -115,11 +115,15 @@ C {devices/lab_pin.sym} 20 280 0 0 {name=l32 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 60 310 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 280 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {pulls the gate down after power-up, off in use} 90 220 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 490 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 40 600 0 0 {name=CWhi
-model=cparasitic
-C=10f
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 280 0 0 {name=Mt
+l=2u
+w=6.25u
+ng=1
+m=1
+model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 570 0 0 {name=l35 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 40 630 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {node to the next element} 70 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 540 250 0 1 {name=l35 sig_type=std_logic lab=nt}
+C {devices/lab_pin.sym} 500 280 0 0 {name=l36 sig_type=std_logic lab=nt}
+C {devices/lab_pin.sym} 540 310 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 280 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {tuning diode unit, 1/16 of the reference, own mismatch draw} 570 220 0 0 0.2 0.2 {}

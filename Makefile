@@ -7,12 +7,14 @@ SCHEMATIC := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIGS   := $(wildcard signoff/*.toml)
 PYTHON    ?= python3
+MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-export PDK := ihp-sg13g2
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists pulse signoff pytest test clean
+.PHONY: all netlists layout pulse signoff pytest test clean
 
-all: netlists
+all: netlists layout
 
 # -----------------------------------------------------------------------------
 # Netlists
@@ -28,6 +30,19 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATIC) xschem/xschemrc
 netlists: $(NETLISTS)
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# Magic leaves its Tcl errors on the console and still exits 0, so the folder
+# is emptied first and the finished cell and the script's last line are checked.
+build/layout/mepr.mag: layout/mepr.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mepr.tcl < /dev/null > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	@grep -q '^mepr.tcl: wrote' build/layout.log || (cat build/layout.log; echo "layout/mepr.tcl did not finish"; exit 1)
+	@test -s $@ || (echo "Magic wrote no $@"; exit 1)
+
+layout: build/layout/mepr.mag
+
+# -----------------------------------------------------------------------------
 # Main bench at the typical corner
 # -----------------------------------------------------------------------------
 
@@ -41,7 +56,7 @@ pulse: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \

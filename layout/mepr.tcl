@@ -411,7 +411,7 @@ pin itune metal3 $left [expr {$rail(nt)-0.3}]  [expr {$left+1.0}] [expr {$rail(n
 pin vdd   metal3 $left [expr {$rail(vdd)-0.3}] [expr {$left+1.0}] [expr {$rail(vdd)+0.3}]
 
 save mepr
-puts "mepr: [box values]"
+gds write mepr.gds
 select top cell
-puts "mepr.tcl: wrote [pwd]/mepr.mag, bounding box [box values]"
+puts "mepr.tcl: wrote [pwd]/mepr.mag and mepr.gds, bounding box [box values]"
 quit -noprompt

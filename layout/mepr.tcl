@@ -251,26 +251,29 @@ foreach net {lo hi g d e} {
     rect metal3 0.8 [expr {$rail($net)-$railwidth/2}] [expr {$pitch-0.8}] [expr {$rail($net)+$railwidth/2}]
 }
 
-# substrate devices and their taps
+# Substrate devices. The long sinks stand upright so that the column stays
+# one capacitor wide, and tap strips run beside them along their length.
 tap p 1.3 [expr {$base + 134.0}] vss
-upright Mds sg13_hv_nmos 1 132 4.0  d nt vss
-upright Ms  sg13_hv_nmos 1 33  7.0  g nt vss
-upright Mis sg13_hv_nmos 1 33  10.0 e nt vss
+upright Mds sg13_hv_nmos 1 132 4.0  d nt vss   ;# wake sense load
+upright Ms  sg13_hv_nmos 1 33  7.0  g nt vss   ;# 150 pA leg sink
+upright Mis sg13_hv_nmos 1 33  10.0 e nt vss   ;# wake inverter load
 tap p 12.8 [expr {$base + 134.0}] vss
-flat Mn sg13_hv_nmos 1 1 15.5 g e vss
+flat Mn sg13_hv_nmos 1 1 15.5 g e vss          ;# power-up gate pull-down
 
 # Tuning diode unit beside the element's own leg sinks, so the 16 units
 # spread over the array like the elements and each draws its own mismatch.
 flat Mt sg13_hv_nmos 6.25 2 19.0 nt nt vss
 
-# n-well of the element, tied to hi
+# The element's own n-well, tied to hi as the schematic's bodies are, with a
+# tap strip at each side
 rect nwell 23.6 [expr {$base - 1.8}] 54.0 [expr {$base + 104.0}]
 tap n 24.8 [expr {$base + 102.0}] hi
-upright Mb sg13_hv_pmos 1 100 27.6 g g hi
-flat Mi sg13_hv_pmos 1 1 30.6 e d hi
-upright Md sg13_hv_pmos 4 10 35.0 d g hi
+upright Mb sg13_hv_pmos 1 100 27.6 g g hi      ;# leg diode
+flat Mi sg13_hv_pmos 1 1 30.6 e d hi           ;# wake inverter
+upright Md sg13_hv_pmos 4 10 35.0 d g hi       ;# wake sense
 
-# pseudo-resistor, four fingers: drains to lo, sources to hi
+# Pseudo-resistor, four fingers: drains to lo, sources to hi. It sits at the
+# same place in every column, so the 16 of them form the common-centroid set.
 set y [expr {$base + 12.5 + 0.6}]
 device Mr sg13_hv_pmos 25 2 4 0 44.0 $y
 foreach label {D0 D2} {

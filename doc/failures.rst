@@ -155,3 +155,40 @@ The falling-step bench stalled with 'timestep too small' just after the edge,
 at the fast corner with a 2 us step limit and at the slow corner with 1 us.
 Both settling benches now run with reltol=1e-5 and a 1 us limit, which ran at
 every corner.
+
+3. Layout failures
+==================
+
+The layout notes name ``make layout`` (Magic running ``layout/mepr.tcl``) and
+the signoff runs given in each note.
+
+3.1 Kit generator changes the edit cell
+---------------------------------------
+The first script called the kit's device generator (``magic::gencell_makecell``)
+while drawing the element. The generator leaves its new device as the cell
+being edited, so the next placements were made inside the device ("circular
+structure") and the top cell was never saved. Every kit cell is now generated
+once, before any drawing, and its port label positions are read at that time.
+
+3.2 Magic exits 0 after a script error
+--------------------------------------
+A Tcl error in the script (an array index with a space) was printed as "Error
+parsing" while Magic still exited 0, so make would have gone on with whatever
+cells were left from an earlier run. The layout rule now empties
+``build/layout`` first and fails unless the script's last line was printed and
+``mepr.mag`` exists.
+
+3.3 Nodesets and the flat extracted MEPR
+----------------------------------------
+With the extracted MEPR, every run of ``signoff sim signoff/eletia.toml ac
+--corner tt`` stopped with ".nodeset syntax error". The extracted netlist is
+flat and names an element's gate ``xe1_g`` where the schematic has ``xe1.g``.
+signoff renames such nets only for a drawn cell that the deck instantiates
+itself (``mepr_alone`` and the loop benches), not for the MEPR inside the
+included ``tia``. ngspice only warns about a nodeset of a missing node when its
+value is a plain number. When the value is an expression, it reports a syntax
+error and runs nothing. The TIA nodesets now set the chain nodes, which both
+netlists share, and each wake inverter output at 0 V under both of its names.
+The gate and wake sense nodes are no longer set. The ``ac`` bench then ran at
+all four corners with 0 and 1 uA on the extracted MEPR
+(``build/sim_layout_try_ac``, without mismatch samples).

@@ -77,3 +77,205 @@ At the tuning current of the benches the chain saturates between 1.25 and
 operating point has no solution with ``in`` at ``vin``, and the run gives no
 value. A higher tuning current would extend the range at the cost of noise at
 1 uA.
+
+4. Layout
+=========
+
+The MEPR is drawn by ``layout/mepr.tcl`` in Magic, with the kit's generators
+for single devices and capacitors, and is built by ``make layout`` into
+``build/layout``. It is one row of 16 element columns at a pitch of 58 um, with
+an end column of dummies at each side, and measures 976 um by 167 um
+(163,109 um2 as ``mepr.area_um2``). The picture ``doc/mepr_layout.png`` is
+made from the built GDS by ``layout/plot.py``.
+
+Each column holds one element. The substrate devices stand in its left part:
+the long sinks (``XMds``, ``XMs``, ``XMis``) upright so that the column stays one
+capacitor wide, the pull-down ``XMn`` and one unit of the tuning diode. The
+right part is the element's own n-well, tied to ``hi``, with ``XMb``, ``XMi``,
+``XMd`` and the four-finger pseudo-resistor ``XMr``. The 4 pF gate capacitor
+``XCf`` lies on the MIM layer above the devices, with ``g`` on its top plate
+and ``hi`` on its bottom plate. Tap strips run beside the long devices over
+their whole length. Metal3 rails at the foot of every column carry ``vss``,
+``itune`` and ``vdd`` through the array and the element's ``lo``, ``hi``, ``g``,
+``d`` and ``e`` within it. Below the rails, one metal3 track for each chain
+node joins ``hi`` of element k to ``lo`` of element k+1 through metal4 risers.
+
+4.1 Placement
+-------------
+
+The element in each column, left to right, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+   * - Element
+     - 15
+     - 11
+     - 4
+     - 7
+     - 1
+     - 3
+     - 12
+     - 9
+     - 8
+     - 5
+     - 14
+     - 16
+     - 10
+     - 13
+     - 6
+     - 2
+
+Element k and element 17-k sit mirrored about the array centre, and the
+first eight elements also have their centroid there. A linear gradient
+therefore leaves the middle node ``n8`` at exactly half the chord and makes
+the error of every other node equal to that of its mirror node along the
+chain. The largest error is the resistance change over 4 column pitches,
+where elements drawn in chain order would give 32. The order is the one of
+that kind with the least such error and, after that, the shortest tracks.
+
+The tuning diode is 16 units of 6.25u/2u, one in each column beside the
+element's leg sinks, in place of one 100u/2u device with four fingers. The
+units spread over the array as the elements do, and each is its own instance
+in the schematic, so each draws its own mismatch. The total width is
+unchanged. The chord of ``mepr_alone`` at tt on the schematic, before and after
+the split, is given below (``signoff sim signoff/eletia.toml mepr_alone
+--corner tt``, runs ``build/sim_layout_mepr_before`` and
+``build/sim_layout_mepr_after``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tuning diode
+     - -40 C (V)
+     - 27 C (V)
+     - 85 C (V)
+   * - One device, four fingers
+     - 0.4249
+     - 0.4835
+     - 0.5482
+   * - 16 units
+     - 0.4205
+     - 0.4812
+     - 0.5459
+
+4.2 Dummies, wells and ports
+----------------------------
+
+The left end holds a PMOS dummy of the pseudo-resistor in an n-well, where an
+element's n-well would otherwise be the neighbour, and the 0.6 pF tuning-line
+capacitor ``XCt`` on the MIM layer. The right end holds NMOS dummies of a leg
+sink and of a tuning diode unit with a tap strip, where an element's substrate
+devices would be. Every terminal of a dummy is on ``vdd`` (PMOS) or ``vss``
+(NMOS), so LVS drops them. NMOS devices share the one substrate, tapped only
+to ``vss``.
+
+The ports are labelled on metal3 in the top cell, as given below. The chain
+nodes ``n1`` to ``n15`` are labelled on their tracks, so they can be probed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Place
+   * - ``a``
+     - Track of node 0, left edge
+   * - ``b``
+     - Track of node 16, right edge
+   * - ``vss``, ``itune``, ``vdd``
+     - Through rails, left edge
+
+5. Results of the drawn MEPR
+============================
+
+``signoff run signoff/mepr.toml`` (run ``build/sim_layout_run``) ends with
+SIGNOFF PASS. The kit's KLayout deck finds no violation, LVS matches 161
+devices and the 5 ports, and the extracted netlist carries 4457 fF of wiring
+capacitance, of which 43 fF is on ``a`` and 110 fF on each gate node, 79 fF
+of that to its own ``hi``. The planted fault (section 6) is caught by LVS.
+
+The chord of ``mepr_alone`` at 1 uA on the extracted layout and on the
+schematic is given below, at -40, 27 and 85 C. The schematic figures are from
+``signoff sim signoff/mepr.toml mepr_alone --schematic`` (run
+``build/sim_layout_mepr_sch``). The slow and slow_hot corners differ only in
+temperature, so they are listed once as ss at 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (V)
+     - Schematic (V)
+   * - tt, 3.3 V
+     - 0.4205 / 0.4812 / 0.5458
+     - 0.4205 / 0.4812 / 0.5459
+   * - ss, 3.0 V
+     - 0.4529 / 0.5091 / 0.5730
+     - 0.4530 / 0.5091 / 0.5730
+   * - ff, 3.6 V
+     - 0.3858 / 0.4500 / 0.5134
+     - 0.3858 / 0.4500 / 0.5134
+
+The TIA's ``ac`` and ``noise`` benches at tt with the extracted MEPR and with
+the schematic one are compared below. The extracted figures are from
+``signoff sim signoff/eletia.toml ac --corner tt`` and the same for ``noise``
+(runs ``build/sim_layout_ac`` and ``build/sim_layout_noise``), the schematic
+ones from the same commands with ``--schematic`` (runs
+``build/sim_layout_ac_schematic`` and ``build/sim_layout_noise_schematic``).
+The other blocks are schematics in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Extracted MEPR
+     - Schematic MEPR
+   * - zt_100k at 0 / 1 uA (MOhm)
+     - 1.017 / 1.005
+     - 1.015 / 1.003
+   * - f_high at 0 / 1 uA (MHz)
+     - 1.586 / 1.622
+     - 1.608 / 1.641
+   * - f_low at 1 uA (kHz)
+     - 1.688
+     - 1.636
+   * - f_low at 1 uA, 20 mismatch samples (kHz)
+     - 1.484 to 1.832
+     - 1.527 to 1.755
+   * - peak at 0 / 1 uA (dB)
+     - 0.054 / 0.040
+     - 0.047 / 0.031
+   * - in_100k at 1 uA (fA/rtHz)
+     - 229.4
+     - 228.5
+
+The extracted MEPR raises f_low at 1 uA by 3% and widens its spread under
+mismatch, where each finger of ``XMr`` is now a device of its own. The cause
+of the shift was not looked into further. Every figure stays well inside its
+row.
+
+6. Planted layout fault
+=======================
+
+``tests/faults/mepr_rails_joined.patch`` draws the element's own rails across
+the whole column pitch, as the through rails are, so each column's chain nodes
+touch those of its neighbours. The ``faults`` check of ``signoff/mepr.toml``
+applies it to a copy, rebuilds the layout there and requires LVS to fail. In
+run ``build/sim_layout_run`` LVS reported ``a`` and ``b`` shorted.

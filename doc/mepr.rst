@@ -267,9 +267,8 @@ The other blocks are schematics in both.
      - 228.5
 
 The extracted MEPR raises f_low at 1 uA by 3% and widens its spread under
-mismatch, where each finger of ``XMr`` is now a device of its own. The cause
-of the shift was not looked into further. Every figure stays well inside its
-row.
+mismatch a little. The cause was not looked into further. Every figure stays
+well inside its row.
 
 6. Planted layout fault
 =======================

@@ -2,17 +2,18 @@
 # Makefile  Netlists, benches and tests of the eletia front end
 # -----------------------------------------------------------------------------
 
-CELLS     := bias ota_int diff_amp servo_filter mepr tia
-SCHEMATIC := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
-NETLISTS  := $(CELLS:%=build/xschem/%.spice)
-CONFIGS   := $(wildcard signoff/*.toml)
-PYTHON    ?= python3
-MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS      := bias ota_int diff_amp servo_filter mepr tia
+SCHEMATIC  := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+CONFIGS    := $(wildcard signoff/*.toml)
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+MAGICRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layout pulse signoff pytest test clean
+.PHONY: all netlists layout picture pulse signoff pytest test clean
 
 all: netlists layout
 
@@ -41,6 +42,10 @@ build/layout/mepr.mag: layout/mepr.tcl
 	@test -s $@ || (echo "Magic wrote no $@"; exit 1)
 
 layout: build/layout/mepr.mag
+
+# committed picture, remade by hand after a layout change
+picture: build/layout/mepr.mag
+	$(PYTHON_EXE) layout/plot.py
 
 # -----------------------------------------------------------------------------
 # Main bench at the typical corner

@@ -90,15 +90,17 @@ make test
 
 ## Tools
 
-The following are needed. `signoff`, ngspice, xschem and the kit come with the
-machine image, and `.ci/run` stops if one is missing.
+The following are needed. `signoff`, ngspice, xschem, Magic, KLayout and the kit
+come with the machine image, and `.ci/run` stops if one is missing.
 
 | Tool | Use |
 |---|---|
 | signoff | The project's sign-off. It runs the benches at every corner and judges each row. |
 | ngspice 45 | Every bench, with the kit's OSDI models |
 | xschem | Netlists the schematics at build time (`-n -s -q -x`) |
-| IHP SG13G2 kit under `$PDK_ROOT` | Models, xschem symbols |
+| Magic 8.3 | Draws the MEPR from `layout/mepr.tcl` (`make layout`) |
+| KLayout | The kit's DRC deck (through signoff), and the layout picture (`layout/plot.py`, run with `$PYTHON_EXE`) |
+| IHP SG13G2 kit under `$PDK_ROOT` | Models, xschem symbols, Magic device generators |
 | Python 3.11 with numpy, scipy and pytest | Bench post-processing (`eletia/`) and its tests |
 
 ## Contents
@@ -107,7 +109,8 @@ machine image, and `.ci/run` stops if one is missing.
 |---|---|
 | `xschem/` | One schematic per block with its symbol, and the `xschemrc` |
 | `benches/` | One ngspice deck per bench, with the shared photodiode fixture and nodesets |
+| `layout/` | Magic script of the common-centroid MEPR, and the script of its picture |
 | `eletia/` | Measurement code: spot noise, band edges, peaking, phase margin, pulse, settling, start-up |
-| `tests/` | pytest tests with known answers, and the run folders they read in `tests/cases/` |
-| `signoff/` | The configuration, the copy of the locked limits, and the pending list |
-| `doc/` | Design review, failure notes and MEPR characterisation |
+| `tests/` | pytest tests with known answers, the run folders they read in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The configurations of the TIA and of the drawn MEPR, the copies of the locked limits, and the pending list |
+| `doc/` | Design review, failure notes, MEPR characterisation and layout picture |

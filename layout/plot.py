@@ -1,10 +1,7 @@
 # -----------------------------------------------------------------------------
 # plot.py  PNG view of the drawn MEPR
 # -----------------------------------------------------------------------------
-"""Render build/layout/mepr.gds to a PNG with KLayout's own layer colours.
-
-Run with the Python that carries the klayout module ($PYTHON_EXE).
-"""
+# Needs the Python that carries the klayout module ($PYTHON_EXE).
 import os
 import sys
 

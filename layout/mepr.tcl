@@ -46,10 +46,13 @@ set railwidth  0.6
 # Devices stand on this line, above the rails
 set base 12.0
 
-# Column riser of each net, metal4 (x within the column)
+# Column riser of each net, metal4 (x within the column). The g riser runs
+# over the element's n-well, which is on hi, so that its capacitance goes to
+# hi and not to the substrate. Gate capacitance to anything but hi delays the
+# chain's return after a large step (see the failure notes).
 set riser(hi)  21.0
 set riser(lo)  22.0
-set riser(g)   23.0
+set riser(g)   25.8
 
 # Element capacitor and its top-plate tap
 set capy       80.0
@@ -252,11 +255,13 @@ foreach net {lo hi g d e} {
 }
 
 # Substrate devices. The long sinks stand upright so that the column stays
-# one capacitor wide, and tap strips run beside them along their length.
+# one capacitor wide, and tap strips run beside them along their length. Their
+# upper terminal is the vss one, so that the long metal2 return over the
+# substrate is on vss and not on the high-impedance gate or wake nodes.
 tap p 1.3 [expr {$base + 134.0}] vss
-upright Mds sg13_hv_nmos 1 132 4.0  d nt vss   ;# wake sense load
-upright Ms  sg13_hv_nmos 1 33  7.0  g nt vss   ;# 150 pA leg sink
-upright Mis sg13_hv_nmos 1 33  10.0 e nt vss   ;# wake inverter load
+upright Mds sg13_hv_nmos 1 132 4.0  vss nt d   ;# wake sense load
+upright Ms  sg13_hv_nmos 1 33  7.0  vss nt g   ;# 150 pA leg sink
+upright Mis sg13_hv_nmos 1 33  10.0 vss nt e   ;# wake inverter load
 tap p 12.8 [expr {$base + 134.0}] vss
 flat Mn sg13_hv_nmos 1 1 15.5 g e vss          ;# power-up gate pull-down
 

@@ -189,6 +189,33 @@ included ``tia``. ngspice only warns about a nodeset of a missing node when its
 value is a plain number. When the value is an expression, it reports a syntax
 error and runs nothing. The TIA nodesets now set the chain nodes, which both
 netlists share, and each wake inverter output at 0 V under both of its names.
-The gate and wake sense nodes are no longer set. The ``ac`` bench then ran at
-all four corners with 0 and 1 uA on the extracted MEPR
-(``build/sim_layout_try_ac``, without mismatch samples).
+The gate and wake sense nodes are no longer set. Every TIA bench then found
+its operating point at every corner on the extracted MEPR (``signoff run
+signoff/eletia.toml``, run ``build/sim_layout_eletia``).
+
+3.4 Loop recovery at slow_hot on the extracted MEPR
+---------------------------------------------------
+In ``signoff run signoff/eletia.toml`` (run ``build/sim_layout_eletia``) the
+``settle`` bench at slow_hot gave no figure: 5 ms after the 0 to 1 uA step
+``vint`` was still 67.7 mV from ``vmid``, against 50 mV for a recovered loop.
+On the schematic the same run gives 27.5 mV
+(``build/sim_layout_settle_sch``). In both, the recovery path slews ``outdc``
+until about 2.7 ms. On the extracted MEPR the tail after it is slower, because
+each gate node has about 13 fF to ``vss`` and 18 fF to nodes other than
+``vss`` and its own ``hi``. When the chain rises by up to 0.58 V these capacitors pull every
+gate drive down by a few millivolts, and the 150 pA leg takes about a
+millisecond to restore it. Hand runs of the extracted deck with the
+capacitors taken out confirm it: without the 16 gate-to-``vss`` capacitors
+``vint`` is 35 mV from ``vmid`` at 5 ms, and without any gate capacitor 26 mV.
+
+The long leg and wake sinks were turned so that their long metal2 returns
+carry ``vss``, and the gate riser was moved over the element's n-well. The
+gate-to-``vss`` capacitance fell to 12.4 fF and ``vint`` to 62.1 mV
+(``signoff sim signoff/eletia.toml settle --corner slow_hot``, run
+``build/sim_layout_settle2``). Magic gives the 52 um top plate of ``XCf``
+alone 7.4 fF to the substrate, whatever is drawn around or under it (a bare
+capacitor extracted with a wider bottom plate, a TopMetal1 ring or an n-well
+beneath). Interpolating between the hand runs, that alone leaves ``vint``
+about 53 mV from ``vmid``, so the layout cannot meet the 50 mV test at
+slow_hot by itself. The row stays open until the circuit gains margin, for
+example through a faster gate leg or a faster recovery path.

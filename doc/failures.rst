@@ -216,6 +216,6 @@ gate-to-``vss`` capacitance fell to 12.4 fF and ``vint`` to 62.1 mV
 alone 7.4 fF to the substrate, whatever is drawn around or under it (a bare
 capacitor extracted with a wider bottom plate, a TopMetal1 ring or an n-well
 beneath). Interpolating between the hand runs, that alone leaves ``vint``
-about 53 mV from ``vmid``, so the layout cannot meet the 50 mV test at
-slow_hot by itself. The row stays open until the circuit gains margin, for
+about 53 mV from ``vmid``, so the layout by itself cannot give the 50 mV test
+a useful margin at slow_hot. The row stays open until the circuit gains margin, for
 example through a faster gate leg or a faster recovery path.

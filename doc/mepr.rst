@@ -205,14 +205,17 @@ nodes ``n1`` to ``n15`` are labelled on their tracks, so they can be probed.
 5. Results of the drawn MEPR
 ============================
 
-``signoff run signoff/mepr.toml`` (run ``build/sim_layout_run``) ends with
+``signoff run signoff/mepr.toml`` (run ``build/sim_layout_run2``) ends with
 SIGNOFF PASS. The kit's KLayout deck finds no violation, LVS matches 161
-devices and the 5 ports, and the extracted netlist carries 4457 fF of wiring
-capacitance, of which 43 fF is on ``a`` and 110 fF on each gate node, 79 fF
-of that to its own ``hi``. The planted fault (section 6) is caught by LVS.
+devices and the 5 ports, and the extracted netlist carries 4246 fF of wiring
+capacitance. Of that, 43 fF is on ``a`` and 107 fF on each gate node, 78 fF
+to its own ``hi`` and 12 to 14 fF to ``vss``. The gate's capacitance to
+anything but its own ``hi`` slows the loop's return after a large step, which
+the settling row at slow_hot does not survive (see the failure notes). The
+planted fault (section 6) is caught by LVS.
 
-The chord of ``mepr_alone`` at 1 uA on the extracted layout and on the
-schematic is given below, at -40, 27 and 85 C. The schematic figures are from
+The chord of ``mepr_alone`` at 1 uA on the extracted layout (run
+``build/sim_layout_run2``) and on the schematic is given below, at -40, 27 and 85 C. The schematic figures are from
 ``signoff sim signoff/mepr.toml mepr_alone --schematic`` (run
 ``build/sim_layout_mepr_sch``). The slow and slow_hot corners differ only in
 temperature, so they are listed once as ss at 3.0 V.
@@ -277,4 +280,4 @@ well inside its row.
 the whole column pitch, as the through rails are, so each column's chain nodes
 touch those of its neighbours. The ``faults`` check of ``signoff/mepr.toml``
 applies it to a copy, rebuilds the layout there and requires LVS to fail. In
-run ``build/sim_layout_run`` LVS reported ``a`` and ``b`` shorted.
+run ``build/sim_layout_run2`` LVS reported ``a`` and ``b`` shorted.

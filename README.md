@@ -35,40 +35,49 @@ across it, which recovers the loop after a large step.
 ## Results
 
 The table gives every row of the specification and the project's own rows, from
-`signoff run signoff/eletia.toml` (the `make test` run) on the schematic
-netlists with estimated wire loads, at the four locked corners: tt (3.3 V,
-27 C), slow (ss, 3.0 V, -40 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs)
-and fast (ff, 3.6 V, 85 C, bcs). Rows at 0 and 1 uA give the worse of the two. No figure comes from an extracted
-layout yet, and none from the model, which is not built.
+`signoff run signoff/eletia.toml -j 3` (run `build/sim_layout_eletia2`) with
+the MEPR extracted from its layout and the other blocks as schematic netlists
+with estimated wire loads, at the four locked corners: tt (3.3 V, 27 C), slow
+(ss, 3.0 V, -40 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs) and fast
+(ff, 3.6 V, 85 C, bcs). Rows at 0 and 1 uA give the worse of the two. No
+figure comes from the model, which is not built.
 
 | Row | Limit | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|
-| zt_100k, transimpedance at 100 kHz, 0 and 1 uA | 0.8 to 1.2 MOhm | 1.02 | 1.11 | 1.12 | 0.912 | met |
-| f_high, upper -3 dB, 0 and 1 uA | at least 1 MHz | 1.60 | 1.40 | 1.32 | 1.85 | met |
-| f_low, lower cutoff at 1 uA | 0.8 to 3.2 kHz | 1.62 | 1.32 | 1.25 | 1.87 | met |
-| f_low_mismatch, 20 samples at tt | 0.8 to 3.2 kHz | 1.44 to 1.74 | | | | met |
-| peaking, 0 and 1 uA | at most 1 dB | 0.048 | 0.085 | 0.082 | 0.023 | met |
-| noise_100k, at 1 uA | at most 300 fA/rtHz | 228 | 206 | 235 | 246 | met |
-| noise_100k_typical (stretch) | at most 180 fA/rtHz | 228 | | | | missed by 48, printed only |
-| settling, 0 to 1 uA step, error from 5 ms | at most 10 mV | 0.0015 | 0.0012 | 0.0072 | 0.0015 | met |
+| zt_100k, transimpedance at 100 kHz, 0 and 1 uA | 0.8 to 1.2 MOhm | 1.02 | 1.11 | 1.12 | 0.913 | met |
+| f_high, upper -3 dB, 0 and 1 uA | at least 1 MHz | 1.59 | 1.39 | 1.31 | 1.82 | met |
+| f_low, lower cutoff at 1 uA | 0.8 to 3.2 kHz | 1.68 | 1.38 | 1.29 | 1.94 | met |
+| f_low_mismatch, 20 samples at tt | 0.8 to 3.2 kHz | 1.48 to 1.82 | | | | met |
+| peaking, 0 and 1 uA | at most 1 dB | 0.052 | 0.091 | 0.088 | 0.027 | met |
+| noise_100k, at 1 uA | at most 300 fA/rtHz | 229 | 207 | 237 | 247 | met |
+| noise_100k_typical (stretch) | at most 180 fA/rtHz | 229 | | | | missed by 49, printed only |
+| settling, 0 to 1 uA step, error from 5 ms | at most 10 mV | 0.0054 | 0.0041 | no value | 0.0060 | open, loop not recovered at 5 ms at slow_hot |
 | dc_range (stretch), 2 uA at 3.0 V | 0.8 to 1.2 MOhm | no value | no value | no value | no value | missed, not planned for |
-| pulse_typical, 100 nA for 5 us | 0.8 to 1.2 | 0.957 | | | | met |
-| pulse | 0.8 to 1.2 | 0.957 | 1.05 | 1.08 | 0.865 | met |
-| pm_integrator | at least 45 deg | 65.4 | 65.5 | 64.5 | 62.1 | met |
-| pm_differentiator | at least 45 deg | 99.0 | 107 | 97.4 | 91.7 | met |
-| pm_servo (inverter and integrator) | at least 45 deg | 82.3 | 83.1 | 83.1 | 81.8 | met |
+| pulse_typical, 100 nA for 5 us | 0.8 to 1.2 | 0.958 | | | | met |
+| pulse | 0.8 to 1.2 | 0.958 | 1.05 | 1.08 | 0.866 | met |
+| pm_integrator | at least 45 deg | 66.1 | 66.1 | 65.3 | 62.9 | met |
+| pm_differentiator | at least 45 deg | 98.9 | 107 | 97.3 | 91.6 | met |
+| pm_servo (inverter and integrator) | at least 45 deg | 84.8 | 85.5 | 85.5 | 84.4 | met |
 | startup, 10 us ramp | at most 100 us | 68.6 | 81.2 | 82.8 | 57.3 | met |
 | power, tuning current included | at most 5 mW | 2.08 | | | | met |
 | model_noise | at most 20 % | | | | | open, model not built |
-| settling_fall, 1 to 0 uA step (own) | at most 10 mV | 0.0000015 | 0.0000074 | 0.00026 | 0.000012 | met |
+| settling_fall, 1 to 0 uA step (own) | at most 10 mV | 0.0000053 | 0.000019 | 0.00028 | 0.000028 | met |
 | startup_slow_ramp, 10 ms ramp (own) | at most 100 us | 0 | 0 | 0 | 0 | met |
-| swing_distortion, 100 nA peak at 20 kHz (own) | at most 1 % | 0.054 | 0.060 | 0.028 | 0.056 | met |
-| mepr_chord at 1 uA, -40 to 85 C (own) | at most 1.0 V | 0.548 | 0.575 | 0.575 | 0.516 | met |
-| startup_loop, whole TIA after a 10 us ramp (own) | at most 3000 us | 1260 | 1070 | 2120 | 1380 | met |
+| swing_distortion, 100 nA peak at 20 kHz (own) | at most 1 % | 0.058 | 0.064 | 0.030 | 0.060 | met |
+| mepr_chord at 1 uA, -40 to 85 C (own) | at most 1.0 V | 0.546 | 0.573 | 0.573 | 0.513 | met |
+| startup_loop, whole TIA after a 10 us ramp (own) | at most 3000 us | 1270 | 1130 | 2120 | 1390 | met |
+
+At slow_hot the settle bench finds `vint` 62.1 mV from `vmid` 5 ms after the
+step, beyond the 50 mV of a recovered loop, so the run gives no figure. The
+schematic MEPR gives 27.5 mV there. The cause is the gate nodes' wiring
+capacitance, described in the failure notes. The drawn MEPR itself passes its
+own configuration, `signoff/mepr.toml` (DRC, LVS, the chord row and the
+planted fault).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The design
-is not signed off: the model, the drawn MEPR, the planted faults and the
-datasheet are still open, and stand in `signoff/pending`, which CI prints.
+is not signed off: the settling row at slow_hot, the model, two planted circuit
+faults, the corner crossings and the datasheet are still open, and stand in
+`signoff/pending`, which CI prints.
 
 ## Use
 

@@ -88,6 +88,14 @@ corner:
 make pulse
 ```
 
+Draw the MEPR in Magic into `build/layout`, and remake its picture in `doc/`
+after a layout change:
+
+```
+make layout
+make picture
+```
+
 Run the tests, the measurement code's unit tests and `signoff run` on every
 configuration in `signoff/`:
 

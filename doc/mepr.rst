@@ -237,12 +237,12 @@ temperature, so they are listed once as ss at 3.0 V.
      - 0.3858 / 0.4500 / 0.5134
 
 The TIA's ``ac`` and ``noise`` benches at tt with the extracted MEPR and with
-the schematic one are compared below. The extracted figures are from
-``signoff sim signoff/eletia.toml ac --corner tt`` and the same for ``noise``
-(runs ``build/sim_layout_ac`` and ``build/sim_layout_noise``), the schematic
-ones from the same commands with ``--schematic`` (runs
-``build/sim_layout_ac_schematic`` and ``build/sim_layout_noise_schematic``).
-The other blocks are schematics in both.
+the schematic one are compared below. The extracted figures are the tt ones of
+``signoff run signoff/eletia.toml`` (run ``build/sim_layout_eletia2``), the
+schematic ones from ``signoff sim signoff/eletia.toml ac --corner tt
+--schematic`` and the same for ``noise`` (runs ``build/sim_layout_ac_schematic``
+and ``build/sim_layout_noise_schematic``). The other blocks are schematics in
+both.
 
 .. list-table::
    :header-rows: 1
@@ -251,25 +251,25 @@ The other blocks are schematics in both.
      - Extracted MEPR
      - Schematic MEPR
    * - zt_100k at 0 / 1 uA (MOhm)
-     - 1.017 / 1.005
+     - 1.016 / 1.005
      - 1.015 / 1.003
    * - f_high at 0 / 1 uA (MHz)
-     - 1.586 / 1.622
+     - 1.588 / 1.623
      - 1.608 / 1.641
    * - f_low at 1 uA (kHz)
-     - 1.688
+     - 1.680
      - 1.636
    * - f_low at 1 uA, 20 mismatch samples (kHz)
-     - 1.484 to 1.832
+     - 1.477 to 1.824
      - 1.527 to 1.755
    * - peak at 0 / 1 uA (dB)
-     - 0.054 / 0.040
+     - 0.052 / 0.039
      - 0.047 / 0.031
    * - in_100k at 1 uA (fA/rtHz)
-     - 229.4
+     - 229.1
      - 228.5
 
-The extracted MEPR raises f_low at 1 uA by 3% and widens its spread under
+The extracted MEPR raises f_low at 1 uA by 2.7% and widens its spread under
 mismatch a little. The cause was not looked into further. Every figure stays
 well inside its row.
 

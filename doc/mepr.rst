@@ -211,8 +211,8 @@ devices and the 5 ports, and the extracted netlist carries 4246 fF of wiring
 capacitance. Of that, 43 fF is on ``a`` and 107 fF on each gate node, 78 fF
 to its own ``hi`` and 12 to 14 fF to ``vss``. The gate's capacitance to
 anything but its own ``hi`` slows the loop's return after a large step, which
-the settling row at slow_hot does not survive (see the failure notes). The
-planted fault (section 6) is caught by LVS.
+the settling row at slow_hot does not survive (eletia design failures and
+fixes, section 3.4). The planted fault (section 6) is caught by LVS.
 
 The chord of ``mepr_alone`` at 1 uA on the extracted layout (run
 ``build/sim_layout_run2``) and on the schematic is given below, at -40, 27 and 85 C. The schematic figures are from

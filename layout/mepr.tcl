@@ -49,7 +49,7 @@ set base 12.0
 # Column riser of each net, metal4 (x within the column). The g riser runs
 # over the element's n-well, which is on hi, so that its capacitance goes to
 # hi and not to the substrate. Gate capacitance to anything but hi delays the
-# chain's return after a large step (see the failure notes).
+# chain's return after a large step (eletia design failures and fixes, 3.4).
 set riser(hi)  21.0
 set riser(lo)  22.0
 set riser(g)   25.8

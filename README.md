@@ -70,7 +70,7 @@ figure comes from the model, which is not built.
 At slow_hot the settle bench finds `vint` 62.1 mV from `vmid` 5 ms after the
 step, beyond the 50 mV of a recovered loop, so the run gives no figure. The
 schematic MEPR gives 27.5 mV there. The cause is the gate nodes' wiring
-capacitance, described in the failure notes. The drawn MEPR itself passes its
+capacitance, described in section 3.4 of the failure notes. The drawn MEPR itself passes its
 own configuration, `signoff/mepr.toml` (DRC, LVS, the chord row and the
 planted fault).
 

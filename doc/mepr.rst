@@ -215,10 +215,11 @@ the settling row at slow_hot does not survive (eletia design failures and
 fixes, section 3.4). The planted fault (section 6) is caught by LVS.
 
 The chord of ``mepr_alone`` at 1 uA on the extracted layout (run
-``build/sim_layout_run2``) and on the schematic is given below, at -40, 27 and 85 C. The schematic figures are from
-``signoff sim signoff/mepr.toml mepr_alone --schematic`` (run
-``build/sim_layout_mepr_sch``). The slow and slow_hot corners differ only in
-temperature, so they are listed once as ss at 3.0 V.
+``build/sim_layout_run2``) and on the schematic is given below, at -40, 27 and
+85 C. The schematic figures are from ``signoff sim signoff/mepr.toml
+mepr_alone --schematic`` (run ``build/sim_layout_mepr_sch``). The slow and
+slow_hot corners differ only in temperature, so they are listed once as ss at
+3.0 V.
 
 .. list-table::
    :header-rows: 1

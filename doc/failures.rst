@@ -276,3 +276,67 @@ The falling-step bench stalled with 'timestep too small' just after the edge,
 at the fast corner with a 2 us step limit and at the slow corner with 1 us.
 Both settling benches now run with reltol=1e-5 and a 1 us limit, which ran at
 every corner.
+
+3. Layout failures
+==================
+
+The layout notes name ``make layout`` (Magic running ``layout/mepr.tcl``) and
+the signoff runs given in each note.
+
+3.1 Kit generator changes the edit cell
+---------------------------------------
+The first script called the kit's device generator (``magic::gencell_makecell``)
+while drawing the element. The generator leaves its new device as the cell
+being edited, so the next placements were made inside the device ("circular
+structure") and the top cell was never saved. Every kit cell is now generated
+once, before any drawing, and its port label positions are read at that time.
+
+3.2 Magic exits 0 after a script error
+--------------------------------------
+A Tcl error in the script (an array index with a space) was printed as "Error
+parsing" while Magic still exited 0, so make would have gone on with whatever
+cells were left from an earlier run. The layout rule now empties
+``build/layout`` first and fails unless the script's last line was printed and
+``mepr.mag`` exists.
+
+3.3 Nodesets and the flat extracted MEPR
+----------------------------------------
+With the extracted MEPR, every run of ``signoff sim signoff/eletia.toml ac
+--corner tt`` stopped with ".nodeset syntax error". The extracted netlist is
+flat and names an element's gate ``xe1_g`` where the schematic has ``xe1.g``.
+signoff renames such nets only for a drawn cell that the deck instantiates
+itself (``mepr_alone`` and the loop benches), not for the MEPR inside the
+included ``tia``. ngspice only warns about a nodeset of a missing node when its
+value is a plain number. When the value is an expression, it reports a syntax
+error and runs nothing. The TIA nodesets now set the chain nodes, which both
+netlists share, and each wake inverter output at 0 V under both of its names.
+The gate and wake sense nodes are no longer set. Every TIA bench then found
+its operating point at every corner on the extracted MEPR (``signoff run
+signoff/eletia.toml``, run ``build/sim_layout_eletia``).
+
+3.4 Loop recovery at slow_hot on the extracted MEPR
+---------------------------------------------------
+In ``signoff run signoff/eletia.toml`` (run ``build/sim_layout_eletia``) the
+``settle`` bench at slow_hot gave no figure: 5 ms after the 0 to 1 uA step
+``vint`` was still 67.7 mV from ``vmid``, against 50 mV for a recovered loop.
+On the schematic the same run gives 27.5 mV
+(``build/sim_layout_settle_sch``). In both, the recovery path slews ``outdc``
+until about 2.7 ms. On the extracted MEPR the tail after it is slower, because
+each gate node has about 13 fF to ``vss`` and 18 fF to nodes other than
+``vss`` and its own ``hi``. When the chain rises by up to 0.58 V these capacitors pull every
+gate drive down by a few millivolts, and the 150 pA leg takes about a
+millisecond to restore it. Hand runs of the extracted deck with the
+capacitors taken out confirm it: without the 16 gate-to-``vss`` capacitors
+``vint`` is 35 mV from ``vmid`` at 5 ms, and without any gate capacitor 26 mV.
+
+The long leg and wake sinks were turned so that their long metal2 returns
+carry ``vss``, and the gate riser was moved over the element's n-well. The
+gate-to-``vss`` capacitance fell to 12.4 fF and ``vint`` to 62.1 mV
+(``signoff sim signoff/eletia.toml settle --corner slow_hot``, run
+``build/sim_layout_settle2``). Magic gives the 52 um top plate of ``XCf``
+alone 7.4 fF to the substrate, whatever is drawn around or under it (a bare
+capacitor extracted with a wider bottom plate, a TopMetal1 ring or an n-well
+beneath). Interpolating between the hand runs, that alone leaves ``vint``
+about 53 mV from ``vmid``, so the layout by itself cannot give the 50 mV test
+a useful margin at slow_hot. The row stays open until the circuit gains margin, for
+example through a faster gate leg or a faster recovery path.

@@ -2,23 +2,26 @@
 * -----------------------------------------------------------------------------
 * mepr_alone.sp  Chord drop, small-signal resistance and noise of the MEPR
 * -----------------------------------------------------------------------------
-* Node a sits at vin as in the TIA. The chord comes from a sweep of the
-* voltage on b, the noise from a run with the test current fed into b and b
-* held at ac ground by a large capacitor, so that it is the short-circuit
-* current noise into a. The sweep instance, held at 0 V across, gives the
-* noise with no current.
+* Node a sits at the vin of the TIA's own reference, which a bench buffer
+* copies. The chord comes from a sweep of the voltage on b above a, the noise
+* from a run with the test current fed into b and b held at ac ground by a
+* large capacitor, so that it is the short-circuit current noise into a. The
+* sweep instance, held at 0 V across, gives the noise with no current.
+.include ../build/xschem/bias.spice
 .param itune=0.25u idc=1u
-.csparam idc={idc} low={0.4*vdd - 0.05} high={0.4*vdd + 1.0}
+.csparam idc={idc} low=-0.05 high=1.0
 
 Vdd     vdd    0      {vdd}
+Xbias   vdd 0 vref vmid nbias_ota nbias_diff nbias_servo bias
+Eref    aref   0      vref 0 1
 Btune   vdd    itune  i = {itune} * tanh(max(v(vdd, itune), 0) / 0.1)
-Va      a      0      {0.4*vdd}
+Va      a      aref   0
 Ib      vdd    b      dc {idc} ac 1
 Cb      b      0      1u
 Xdut    vdd 0 a b itune mepr
 Btune2  vdd    itune2 i = {itune} * tanh(max(v(vdd, itune2), 0) / 0.1)
-Va2     a2     0      {0.4*vdd}
-Vc      c      0      {0.4*vdd}
+Va2     a2     aref   0
+Vc      c      aref   0
 Xcurve  vdd 0 a2 c itune2 mepr
 Hsense  sense  0      Va 1
 Hzero   zero   0      Va2 1

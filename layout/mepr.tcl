@@ -32,7 +32,9 @@ set count  16
 # the division error symmetric along the chain (largest deviation 4 units).
 set order {15 11 4 7 1 3 12 9 8 5 14 16 10 13 6 2}
 
-# Rails in each column, metal3 (centre y); vss, nt and vdd run through
+# Rails in each column, metal3 (centre y); vss and nt run through. The vdd
+# track is drawn in the left end only, because a vdd rail along the columns
+# coupled 59 fF of supply ripple into the chain nodes.
 set rail(vss)  0.6
 set rail(nt)   1.8
 set rail(vdd)  3.0
@@ -248,7 +250,7 @@ foreach w {52 20} {
 load mepr_element
 
 # rails
-foreach net {vss nt vdd} {
+foreach net {vss nt} {
     rect metal3 0 [expr {$rail($net)-$railwidth/2}] $pitch [expr {$rail($net)+$railwidth/2}]
 }
 foreach net {lo hi g d e} {
@@ -308,7 +310,7 @@ wire metal4 $riser(g) $rail(g) $riser(g) $tapy 0.2
 capacitor Cf 52 [expr {$pitch/2}] $capy $riser(g) $riser(hi)
 
 # element ports, for names in the extracted netlist
-foreach net {vss nt vdd} {
+foreach net {vss nt} {
     set y $rail($net)
     box values 0.2 [expr {$y-0.2}] 0.6 [expr {$y+0.2}]
     label $net c metal3
@@ -339,13 +341,14 @@ for {set position 0} {$position < $count} {incr position} {
     identify xe$k
 }
 
-# through rails in the ends
-foreach net {vss nt vdd} {
+# through rails in the ends, and the vdd track of the left dummy
+foreach net {vss nt} {
     set y0 [expr {$rail($net)-$railwidth/2}]
     set y1 [expr {$rail($net)+$railwidth/2}]
     rect metal3 $left $y0 0 $y1
     rect metal3 $width $y0 $right $y1
 }
+rect metal3 $left [expr {$rail(vdd)-$railwidth/2}] -2.0 [expr {$rail(vdd)+$railwidth/2}]
 
 # Chain tracks: node j joins hi of element j to lo of element j+1. Node 0 is
 # a and node 16 is b, brought out to the left and right edges.

@@ -324,13 +324,13 @@ C {devices/lab_pin.sym} 40 1610 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {2 pF, holds the line through output slews of the blocks} 90 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1580 0 0 {name=CLD
 model=cap_cmim
-w=36.5u
-l=36.5u
+w=63.2u
+l=63.2u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1550 0 0 {name=l85 sig_type=std_logic lab=nbias_diff}
 C {devices/lab_pin.sym} 520 1610 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {2 pF, as CLO} 570 1520 0 0 0.2 0.2 {}
+T {6 pF, the differentiator output stage kicks this line while vint slews} 570 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1580 0 0 {name=CLS
 model=cap_cmim
 w=36.5u

@@ -4,7 +4,9 @@
 * The operating point is checked after the run, so a wrong guess cannot pass.
 * The MEPR chain nodes are spread along a 0.5 V chord at 1 uA, each wake
 * inverter output is low, and the servo nodes sit at vmid. Without them ngspice
-* found no operating point at the slow corner with 1 uA.
+* found no operating point at the slow corner with 1 uA. The bias nodes are set
+* to their working values, because at ss with bcs passives and 85 C the operating
+* point otherwise settled in the reference's zero-current state.
 *
 * The extracted MEPR is flat (xe1_e where the schematic has xe1.e), and signoff
 * renames only the nets of a drawn cell that the deck instantiates itself. A
@@ -12,6 +14,8 @@
 * syntax error, so element nodes are set only where a plain number serves,
 * under both names. ngspice warns about the name that the netlist lacks.
 .nodeset v(in)={0.4*vdd} v(xdut.vint)={vdd/2} v(outdc)={0.4*vdd + 0.5*idc/1u}
++ v(xdut.xbias.pgate)={vdd - 1.1} v(xdut.nb_ota)=0.95 v(xdut.nb_diff)=0.95 v(xdut.nb_servo)=0.95
++ v(xdut.vin)=1.25 v(xdut.vmid)=1.45
 + v(xdut.xservo.x)={vdd/2} v(xdut.xservo.u)={vdd/2} v(xdut.xservo.n1)={vdd/2}
 + v(xdut.xservo.xnetwork.t1)={vdd/2} v(xdut.xservo.xnetwork.xra1.g)={vdd/2 - 0.8}
 + v(xdut.xservo.xnetwork.t2)={vdd/2} v(xdut.xservo.xnetwork.xra2.g)={vdd/2 - 0.8}

@@ -3,13 +3,18 @@ eletia design review
 ==========================
 
 The plan was reviewed twice against the specification and its locked rows. The
-first review gave the findings R1 to R7, the second the cases C1 to C4. The
-cases S1 to S3 cover supply rejection, the mismatch of arrays and the servo
-recovery with a reference that no longer follows the supply. Each
-finding below has its failing case, its severity, the fix now in the design or
+first review gave the findings R1 to R7, the second the cases C1 to C4. A
+third review read the netlists of the first transistor design and ran it at
+tt with 1 uA, a 0.25 uA tuning current and the 5 pF source. Its cases S1 to
+S6 cover supply rejection, the mismatch of arrays, the servo recovery with a
+reference that no longer follows the supply, the margin of the loop's
+recovery, mismatch where matching matters, and the recovery on the drawn
+MEPR. Each finding below has its failing case, its severity, the fix now in the design or
 the reason for none, and the run or test that covers it with its result. A run
 named as ``BENCH`` is ``signoff sim signoff/eletia.toml BENCH`` or a row of
-``signoff run signoff/eletia.toml``, on the schematic. No limit was eased.
+``signoff run signoff/eletia.toml``. The results of R1 to C4 come from the
+schematic, those of S4 to S6 from runs with the MEPR extracted from its
+layout. No limit was eased.
 
 1. Findings
 ===========
@@ -165,3 +170,39 @@ The table lists every finding by its key.
      - Rows ``settling`` and ``settling_fall`` at all four corners. At tt
        the loop was back 2.0 ms after the step (``settle``, hand read of
        ``vint``), at slow_hot 4.2 ms.
+   * - S4
+     - After the 0 to 1 uA step ``vint`` sits at its rail and ``in`` is 0.4
+       to 0.55 V below ``vin`` for 1 to 2 ms at tt and for more than 3 ms at
+       slow_hot. The 5 ms settling row reads microvolts, so its margin to a
+       loop that is still recovering is not visible.
+     - medium
+     - The settle benches print the loop's recovery time, from the step until
+       ``in`` stays within 1 mV of ``vin`` and ``vint`` within 50 mV of
+       ``vmid``. Own rows ``recovery`` and ``recovery_fall`` hold it to 5 ms.
+     - Rows ``recovery`` and ``recovery_fall`` at every corner on the
+       extracted MEPR, RECOVERY_FIGURES. Known-answer tests of the figure,
+       with either node the slower one (``tests/test_post.py``).
+   * - S5
+     - Mismatch ran only for the lower cutoff at tt. The integrator's offset
+       against the 1 mV operating point check, the recovery time and the
+       MEPR chord were never drawn under mismatch.
+     - medium
+     - Own rows with fixed seeds at the worst corner of each:
+       ``offset_mismatch`` (20 samples at fast, where ten seeds gave the
+       widest spread of ``in`` against ``vin``), ``recovery_mismatch``
+       (8 samples at slow_hot, where the loop recovers last) and
+       ``mepr_chord_mismatch`` (20 samples at slow_hot, where the chord is
+       largest).
+     - MISMATCH_FIGURES
+   * - S6
+     - With the MEPR extracted, each element's gate has about 13 fF to
+       ``vss``. When the chain rises after the step, every gate drive falls by
+       a few millivolts and the 150 pA leg took about a millisecond to restore
+       it. ``vint`` was still 78 mV from ``vmid`` 5 ms after the step at
+       slow_hot, so the settling row gave no figure.
+     - high
+     - The leg diode and leg sink of each element are 2 um wide, so the legs
+       carry about 0.3 nA and restore the gates twice as fast. A recovery
+       diode pair across Ra was tried and removed, because the servo
+       oscillated while a diode conducted.
+     - Row ``settling`` at every corner on the extracted MEPR, SETTLING_FIGURES.

@@ -338,5 +338,45 @@ alone 7.4 fF to the substrate, whatever is drawn around or under it (a bare
 capacitor extracted with a wider bottom plate, a TopMetal1 ring or an n-well
 beneath). Interpolating between the hand runs, that alone leaves ``vint``
 about 53 mV from ``vmid``, so the layout by itself cannot give the 50 mV test
-a useful margin at slow_hot. The row stays open until the circuit gains margin, for
-example through a faster gate leg or a faster recovery path.
+a useful margin at slow_hot.
+
+After the reference changes of notes 1.13 to 1.17 the same bench gave 78.0 mV
+at slow_hot, and the loop came back 4.29 ms after the step at fast
+(``signoff sim signoff/eletia.toml settle``, run ``build/sim_me_settle2``,
+extracted MEPR). Three changes were tried, each on a copy of that slow_hot run
+with the extracted netlist edited by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ``vint`` from ``vmid`` at 5 ms
+   * - none
+     - 78.0 mV
+   * - gate capacitors ``XCf`` halved to 2 pF
+     - 67.8 mV
+   * - leg diode ``XMb`` and leg sink ``XMs`` twice as wide (2 um)
+     - 25.8 mV
+   * - both
+     - 23.7 mV
+
+A recovery diode pair across Ra was tried first, on the schematic servo
+(``XMr1`` and ``XMr2``, 1u/100u PMOS from ``x`` to ``u``, one for each step
+direction). The 7 ms ``settle`` runs at the four corners had not finished
+after 11 minutes, and a copy at tt cut to 1.5 ms not after 10, against about
+2 minutes for a whole run without the diodes. The time steps of the tt copy
+repeated with a period near 8.6 us from the step on, which points to a
+servo oscillation near 115 kHz while a diode conducts. The waveform was not
+saved, and the diodes were removed.
+
+The legs now carry about 0.3 nA, with ``XMb`` and ``XMs`` 2 um wide, so each
+gate returns to its bias about twice as fast after the chain moves. The
+capacitors keep 4 pF, because halving them doubles the leg noise on the gate
+and gains little. The wider leg devices also move the element's operating
+point (the narrow 1 um devices carried less than their ratio, note 1.8), so
+the chord at 1 uA fell from 0.57 to 0.45 V at slow_hot. On the drawn MEPR the
+loop is now back 2.04, 1.39, 3.99 and 3.09 ms after the step at tt, slow,
+slow_hot and fast, with ``vint`` at most 25.9 mV from ``vmid`` at 5 ms
+(``signoff sim signoff/eletia.toml settle``, run ``build/sim_me_leg``). The
+layout script draws the wider devices at the same places, with no DRC error
+and an LVS match (``signoff run signoff/mepr.toml --only drc,lvs``).

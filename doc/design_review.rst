@@ -201,8 +201,12 @@ The table lists every finding by its key.
        it. ``vint`` was still 78 mV from ``vmid`` 5 ms after the step at
        slow_hot, so the settling row gave no figure.
      - high
-     - The leg diode and leg sink of each element are 2 um wide, so the legs
-       carry about 0.3 nA and restore the gates twice as fast. A recovery
-       diode pair across Ra was tried and removed, because the servo
-       oscillated while a diode conducted.
-     - Row ``settling`` at every corner on the extracted MEPR, SETTLING_FIGURES.
+     - No fix is kept yet. The sinks' long returns were moved onto ``vss``
+       and the gate riser over the n-well, which gained a few millivolts. A
+       recovery diode pair across Ra made the servo oscillate. Legs twice as
+       wide settled in time but raised f_low to 3.52 kHz at slow and the
+       noise to 275 fA/rtHz. The three attempts and the analysis are in the
+       failure notes, section 3.4.
+     - Rows ``settling``, ``recovery`` and ``recovery_mismatch`` stay open at
+       slow_hot on the extracted MEPR and stand in the pending list.
+       SETTLING_FIGURES

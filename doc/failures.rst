@@ -369,14 +369,40 @@ repeated with a period near 8.6 us from the step on, which points to a
 servo oscillation near 115 kHz while a diode conducts. The waveform was not
 saved, and the diodes were removed.
 
-The legs now carry about 0.3 nA, with ``XMb`` and ``XMs`` 2 um wide, so each
-gate returns to its bias about twice as fast after the chain moves. The
-capacitors keep 4 pF, because halving them doubles the leg noise on the gate
-and gains little. The wider leg devices also move the element's operating
-point (the narrow 1 um devices carried less than their ratio, note 1.8), so
-the chord at 1 uA fell from 0.57 to 0.45 V at slow_hot. On the drawn MEPR the
-loop is now back 2.04, 1.39, 3.99 and 3.09 ms after the step at tt, slow,
-slow_hot and fast, with ``vint`` at most 25.9 mV from ``vmid`` at 5 ms
-(``signoff sim signoff/eletia.toml settle``, run ``build/sim_me_leg``). The
-layout script draws the wider devices at the same places, with no DRC error
-and an LVS match (``signoff run signoff/mepr.toml --only drc,lvs``).
+With ``XMb`` and ``XMs`` 2 um wide on the drawn MEPR, the loop was back
+2.05, 1.39, 3.99 and 3.09 ms after the step at tt, slow, slow_hot and fast,
+with ``vint`` at most 25.9 mV from ``vmid`` at 5 ms, but the whole run
+(``signoff run signoff/eletia.toml``, run ``build/run_final``) showed what the
+wider legs cost. The narrow 1 um devices had carried less than their ratio
+(note 1.8), so the 2 um legs carried more than twice the current, and Rdc at
+1 uA fell from 0.83 to 0.36 MOhm at slow and -40 C (``mepr_alone``). The
+chord at 1 uA fell to 0.25 to 0.45 V, f_low rose to
+3.52 kHz at slow against the limit of 3.2 kHz, and the input noise rose to
+254 to 275 fA/rtHz. A longer leg diode brings the chord back at -40 C but
+not at 85 C: with ``XMb`` at 2u/60u the chord was 0.55 V at slow and -40 C,
+while at slow_hot the chain saturated below 1 uA (hand runs of the
+``mepr_alone`` deck on the extracted netlist). A lower tuning current with the
+2 um legs behaved the same, and it would also have moved Ra, whose legs
+mirror the same line. The legs are therefore back at 1 um and 150 pA.
+
+The settling row and the two recovery rows stay open at slow_hot on the drawn
+MEPR, after the three recorded attempts above (the layout changes, the
+recovery diodes and the wider legs). The analysis points at the leg's
+time constant, Cf over the leg diode's transconductance, about 1.1 ms at
+150 pA, against the 50 mV test on ``vint`` that the 25 mV static offset of
+the servo already half uses. A leg of two 1 um units in parallel, which keeps
+the narrow-device ratio and doubles the leg's transconductance, is the next
+change to try, and it needs room for one more long device in each column.
+
+3.5 Supply ripple through the MEPR's vdd rail
+---------------------------------------------
+With the drawn MEPR, ``out`` followed ``vdd`` at -33.9 dB at 100 kHz at tt,
+against -51.8 dB with the schematic MEPR (``signoff sim signoff/eletia.toml
+psrr``, runs ``build/sim_fix_psrr`` and ``build/sim_fix_psrr_sch``), and
+-32.6 to -34.8 dB at every corner crossing. The ``vdd`` rail ran in metal3
+along every column, next to the element's ``lo`` rail, and the extraction gave
+it 59 fF to the chain nodes ``n1`` to ``n15`` and 3.9 fF to ``a``. No element
+device uses ``vdd``, so the rail now stops at the left dummy. The same bench
+then gave -51.4 dB at tt and -64.2 dB at slow_hot (run ``build/sim_fix_psrr2``),
+and DRC and LVS still pass (``signoff run signoff/mepr.toml --only drc,lvs``).
+

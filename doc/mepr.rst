@@ -95,9 +95,11 @@ right part is the element's own n-well, tied to ``hi``, with ``XMb``, ``XMi``,
 ``XMd`` and the four-finger pseudo-resistor ``XMr``. The 4 pF gate capacitor
 ``XCf`` lies on the MIM layer above the devices, with ``g`` on its top plate
 and ``hi`` on its bottom plate. Tap strips run beside the long devices over
-their whole length. Metal3 rails at the foot of every column carry ``vss``,
-``itune`` and ``vdd`` through the array and the element's ``lo``, ``hi``, ``g``,
-``d`` and ``e`` within it. Below the rails, one metal3 track for each chain
+their whole length. Metal3 rails at the foot of every column carry ``vss`` and
+``itune`` through the array and the element's ``lo``, ``hi``, ``g``, ``d`` and
+``e`` within it. ``vdd`` reaches only the left end, because a ``vdd`` rail along
+the columns coupled 59 fF to the chain nodes and put supply ripple on ``in``
+(eletia design failures and fixes, section 3.5). Below the rails, one metal3 track for each chain
 node joins ``hi`` of element k to ``lo`` of element k+1 through metal4 risers.
 
 4.1 Placement
@@ -199,8 +201,10 @@ nodes ``n1`` to ``n15`` are labelled on their tracks, so they can be probed.
      - Track of node 0, left edge
    * - ``b``
      - Track of node 16, right edge
-   * - ``vss``, ``itune``, ``vdd``
+   * - ``vss``, ``itune``
      - Through rails, left edge
+   * - ``vdd``
+     - Rail of the left dummy, left edge
 
 5. Results of the drawn MEPR
 ============================

@@ -227,10 +227,9 @@ proc capacitor {name w x y top_x bottom_x} {
 foreach {type w l nf} {
     sg13_hv_nmos 1    132 1
     sg13_hv_nmos 1    33  1
-    sg13_hv_nmos 2    33  1
     sg13_hv_nmos 1    1   1
     sg13_hv_nmos 6.25 2   1
-    sg13_hv_pmos 2    100 1
+    sg13_hv_pmos 1    100 1
     sg13_hv_pmos 1    1   1
     sg13_hv_pmos 4    10  1
     sg13_hv_pmos 25   2   4
@@ -263,7 +262,7 @@ foreach net {lo hi g d e} {
 # substrate is on vss and not on the high-impedance gate or wake nodes.
 tap p 1.3 [expr {$base + 134.0}] vss
 upright Mds sg13_hv_nmos 1 132 4.0  vss nt d   ;# wake sense load
-upright Ms  sg13_hv_nmos 2 33  7.0  vss nt g   ;# 0.3 nA leg sink
+upright Ms  sg13_hv_nmos 1 33  7.0  vss nt g   ;# 150 pA leg sink
 upright Mis sg13_hv_nmos 1 33  10.0 vss nt e   ;# wake inverter load
 tap p 12.8 [expr {$base + 134.0}] vss
 flat Mn sg13_hv_nmos 1 1 15.5 g e vss          ;# power-up gate pull-down
@@ -276,7 +275,7 @@ flat Mt sg13_hv_nmos 6.25 2 19.0 nt nt vss
 # tap strip at each side
 rect nwell 23.6 [expr {$base - 1.8}] 54.0 [expr {$base + 104.0}]
 tap n 24.8 [expr {$base + 102.0}] hi
-upright Mb sg13_hv_pmos 2 100 27.6 g g hi      ;# leg diode
+upright Mb sg13_hv_pmos 1 100 27.6 g g hi      ;# leg diode
 flat Mi sg13_hv_pmos 1 1 30.6 e d hi           ;# wake inverter
 upright Md sg13_hv_pmos 4 10 35.0 d g hi       ;# wake sense
 

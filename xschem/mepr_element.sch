@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 60 -240 0 1 {name=l4 sig_type=std_logic lab=hi}
 T {pseudo-resistor, 1.5 uA forward at moderate inversion} 90 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -240 0 0 {name=Mb
 l=100u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -33,10 +33,10 @@ C {devices/lab_pin.sym} 540 -210 0 1 {name=l5 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 500 -240 0 0 {name=l6 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l7 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l8 sig_type=std_logic lab=hi}
-T {pseudo mirror, 1/2500 of XMr at equal Vsg} 570 -300 0 0 0.2 0.2 {}
+T {pseudo mirror, 1/5000 of XMr at equal Vsg} 570 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -240 0 0 {name=Ms
 l=33u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 1020 -270 0 1 {name=l9 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 980 -240 0 0 {name=l10 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 1020 -210 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -240 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {0.3 nA leg sink, restores the gate within about 0.5 ms after a chain step} 1050 -300 0 0 0.2 0.2 {}
+T {150 pA leg sink, small shot noise into the chain} 1050 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1480 -240 0 0 {name=Cf
 model=cap_cmim
 w=52u
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 60 50 0 1 {name=l15 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 20 20 0 0 {name=l16 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 60 -10 0 1 {name=l17 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 60 20 0 1 {name=l18 sig_type=std_logic lab=hi}
-T {wake sense, 20x XMb against 1/8 of the leg, trips 180 mV short of the gate bias} 90 -40 0 0 0.2 0.2 {}
+T {wake sense, 40x XMb, so it trips 180 mV short of the gate bias} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 20 0 0 {name=Mds
 l=132u
 w=1u
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 540 -10 0 1 {name=l19 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 500 20 0 0 {name=l20 sig_type=std_logic lab=nt}
 C {devices/lab_pin.sym} 540 50 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {wake sense load, 1/8 of XMs} 570 -40 0 0 0.2 0.2 {}
+T {wake sense load, 1/4 of XMs} 570 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 20 0 0 {name=Mi
 l=1u
 w=1u

@@ -180,7 +180,10 @@ The table lists every finding by its key.
        ``in`` stays within 1 mV of ``vin`` and ``vint`` within 50 mV of
        ``vmid``. Own rows ``recovery`` and ``recovery_fall`` hold it to 5 ms.
      - Rows ``recovery`` and ``recovery_fall`` at every corner on the
-       extracted MEPR, RECOVERY_FIGURES. Known-answer tests of the figure,
+       extracted MEPR: 3.43, 2.95 and 4.29 ms at tt, slow and fast, and
+       1.71, 1.22, 3.19 and 2.78 ms for the falling step (``make test`` run of
+       commit cf6cfb9). At slow_hot the rising step is open (S6). Known-answer
+       tests of the figure,
        with either node the slower one (``tests/test_post.py``).
    * - S5
      - Mismatch ran only for the lower cutoff at tt. The integrator's offset
@@ -193,7 +196,11 @@ The table lists every finding by its key.
        (8 samples at slow_hot, where the loop recovers last) and
        ``mepr_chord_mismatch`` (20 samples at slow_hot, where the chord is
        largest).
-     - MISMATCH_FIGURES
+     - In the ``make test`` run of commit cf6cfb9: ``in`` within -0.12 to
+       0.62 mV of ``vin`` in 20 samples at fast, and the chord 0.551 to
+       0.599 V in 20 samples at slow_hot, both met. ``recovery_mismatch``
+       gives no value in any of its 8 samples, with ``vint`` 70 to 104 mV
+       from ``vmid`` at 5 ms, and stands open with S6.
    * - S6
      - With the MEPR extracted, each element's gate has about 13 fF to
        ``vss``. When the chain rises after the step, every gate drive falls by
@@ -209,4 +216,6 @@ The table lists every finding by its key.
        failure notes, section 3.4.
      - Rows ``settling``, ``recovery`` and ``recovery_mismatch`` stay open at
        slow_hot on the extracted MEPR and stand in the pending list.
-       SETTLING_FIGURES
+       ``vint`` is 78.0 mV from ``vmid`` at 5 ms there, against 28.6 mV on
+       the schematic MEPR. The other corners pass (``make test`` run of
+       commit cf6cfb9).

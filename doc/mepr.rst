@@ -26,7 +26,11 @@ above the 2qI/16 floor of the specification's introduction.
 The table gives the chord drop and small-signal resistance at 0 and 1 uA and
 the short-circuit current noise at 100 kHz with 0 and 1 uA, from the
 ``mepr_alone`` bench (``signoff run signoff/eletia.toml``, row ``mepr_chord``),
-on the schematic with estimated wire loads. The slow and slow_hot corners
+on the schematic with estimated wire loads, before the MEPR was drawn and
+before ``vin`` was taken from the reference. The drawn MEPR's chord at 1 uA
+in the ``make test`` run of commit cf6cfb9 is 0.421, 0.481 and 0.546 V at tt,
+0.452, 0.509 and 0.573 V at ss and 3.0 V, and 0.386, 0.450 and 0.514 V at ff,
+at -40, 27 and 85 C, within 1.2 % of this table. The slow and slow_hot corners
 differ only in temperature, so they are listed once as ss at 3.0 V. Each cell
 gives -40, 27 and 85 C.
 
@@ -241,42 +245,53 @@ slow_hot corners differ only in temperature, so they are listed once as ss at
      - 0.3858 / 0.4500 / 0.5134
      - 0.3858 / 0.4500 / 0.5134
 
-The TIA's ``ac`` and ``noise`` benches at tt with the extracted MEPR and with
-the schematic one are compared below. The extracted figures are the tt ones of
-``signoff run signoff/eletia.toml`` (run ``build/sim_layout_eletia2``), the
-schematic ones from ``signoff sim signoff/eletia.toml ac --corner tt
---schematic`` and the same for ``noise`` (runs ``build/sim_layout_ac_schematic``
-and ``build/sim_layout_noise_schematic``). The other blocks are schematics in
-both.
+The TIA's rows with the drawn MEPR and with the schematic one are compared
+below, at tt, slow, slow_hot and fast. The extracted figures are those of the
+``make test`` run of ``.ci/run`` on a clean clone of commit cf6cfb9, the
+schematic ones from ``signoff sim signoff/eletia.toml ac noise settle
+--schematic --samples 0`` on the same commit (run ``build/run_sch``). The other
+four blocks are schematics in both.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt
-     - Extracted MEPR
+   * - Figure
      - Schematic MEPR
-   * - zt_100k at 0 / 1 uA (MOhm)
-     - 1.016 / 1.005
-     - 1.015 / 1.003
-   * - f_high at 0 / 1 uA (MHz)
-     - 1.588 / 1.623
-     - 1.608 / 1.641
+     - Extracted MEPR
+   * - zt_100k, 0 and 1 uA (MOhm)
+     - 1.00 to 1.12
+     - 1.00 to 1.12
+   * - f_high, 0 and 1 uA (MHz)
+     - 1.30 to 1.82
+     - 1.28 to 1.79
    * - f_low at 1 uA (kHz)
-     - 1.680
-     - 1.636
-   * - f_low at 1 uA, 20 mismatch samples (kHz)
-     - 1.477 to 1.824
-     - 1.527 to 1.755
-   * - peak at 0 / 1 uA (dB)
-     - 0.052 / 0.039
-     - 0.047 / 0.031
+     - 1.64 / 1.34 / 1.26 / 1.89
+     - 1.68 / 1.39 / 1.29 / 1.94
+   * - peak, worse of 0 and 1 uA (dB)
+     - 0.049 / 0.086 / 0.083 / 0.025
+     - 0.054 / 0.092 / 0.091 / 0.029
    * - in_100k at 1 uA (fA/rtHz)
-     - 229.1
-     - 228.5
+     - 232 / 209 / 237 / 251
+     - 233 / 210 / 239 / 253
+   * - ``vint`` from ``vmid`` 5 ms after the step (mV)
+     - 19.6 / 19.6 / 28.6 / 20.0
+     - 23.4 / 21.3 / 78.0 / 32.3
+   * - recovery after the 0 to 1 uA step (ms)
+     - 1.90 / 1.57 / 4.08 / 3.32
+     - 3.43 / 2.95 / over 5 / 4.29
 
-The extracted MEPR raises f_low at 1 uA by 2.7% and widens its spread under
-mismatch a little. The cause was not looked into further. Every figure stays
-well inside its row.
+Three figures move by more than 5 %. The recovery time grows by 29 to 88 %,
+and ``vint`` at 5 ms by up to 50 mV, because each gate node of the drawn MEPR
+has capacitance to ``vss`` and to nodes other than its own ``hi``. A step of
+the chain then pulls every gate drive down by a few millivolts, and the
+150 pA leg restores it only over about a millisecond, so the servo keeps
+moving ``outdc`` after its slew has ended. At slow_hot this takes the loop
+beyond the 5 ms test (eletia design failures and fixes, section 3.4). The
+peaking grows by 7 to 17 %, from hundredths of a dB, and f_low rises by 2.5
+to 3.3 %. The drawn MEPR adds wiring capacitance on ``a`` and from the chain to
+``vss`` that the schematic does not have, which is the likely cause, but it
+was not isolated by a run. The settling error itself is a
+few microvolts to 17 uV in both, so its relative change says nothing.
 
 6. Planted layout fault
 =======================

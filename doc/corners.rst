@@ -8,8 +8,10 @@ specification's ranges also allow the crossings below, which each block's
 shortest bench ran once, outside CI, on the design of this release with the
 MEPR extracted from its layout. Every figure comes from
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0``
-(run ``build/cross_rev``), which judges the printed figures by the locked
-rows. ``benches/crossings.toml`` includes the main configuration and adds the
+(runs ``build/cross_rev`` for ``ac`` and ``noise`` and ``build/cross_rev2``
+for the rest, on commit cf6cfb9), which judges the printed figures by the
+locked rows. Every figure at every crossing meets its row, but for the runs at
+slow_bcs_hot that give no value. ``benches/crossings.toml`` includes the main configuration and adds the
 crossings as corners.
 
 1. Crossings
@@ -64,7 +66,93 @@ The crossings are defined as follows.
 2. Results
 ==========
 
-CROSSING_RESULTS
+The table gives each crossing's figures, worst of 0 and 1 uA where a row
+runs at both, and the chord at -40, 27 and 85 C. "no value" marks a run in
+which ngspice found no operating point (section 3.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pm int / diff / servo (deg)
+     - startup (us)
+     - chord -40 / 27 / 85 C (V)
+     - zt_100k (MOhm)
+     - f_high (MHz)
+     - f_low (kHz)
+     - peak (dB)
+     - noise (fA/rtHz)
+     - supply at 100 kHz (dB)
+   * - slow_cold_high
+     - 68.3 / 107.8 / 85.3
+     - 83.3
+     - 0.452 / 0.509 / 0.573
+     - 1.09 to 1.11
+     - 1.36 to 1.4
+     - 1.39
+     - 0.058 to 0.093
+     - 210
+     - -61.1
+   * - fast_hot_low
+     - 64.7 / 90.9 / 84.4
+     - 55.4
+     - 0.386 / 0.450 / 0.514
+     - 0.912 to 0.92
+     - 1.76 to 1.79
+     - 1.95
+     - 0.026 to 0.029
+     - 253
+     - -60.0
+   * - fast_cold
+     - 68.1 / 98.9 / 84.5
+     - 87.8
+     - 0.386 / 0.450 / 0.514
+     - 0.898 to 0.91
+     - 1.91 to 1.97
+     - 2.28
+     - 0.025 to 0.025
+     - 227
+     - -52.3
+   * - fast_cold_low
+     - 68.1 / 98.5 / 84.5
+     - 58.8
+     - 0.386 / 0.450 / 0.514
+     - 0.898 to 0.91
+     - 1.91 to 1.97
+     - 2.29
+     - 0.025 to 0.025
+     - 227
+     - -51.5
+   * - slow_bcs_hot
+     - 66.9 / no value / 84.3
+     - 57.9
+     - 0.452 / 0.509 / 0.573
+     - 0.92 (1 uA: no value)
+     - 1.8 (1 uA: no value)
+     - no value
+     - 0.027 (1 uA: no value)
+     - no value
+     - no value
+   * - slow_bcs_cold
+     - 69.1 / 100.4 / 84.4
+     - 59.2
+     - 0.452 / 0.509 / 0.573
+     - 0.896 to 0.909
+     - 1.94 to 2
+     - 1.72
+     - 0.024 to 0.024
+     - 216
+     - -56.1
+   * - fast_wcs
+     - 65.5 / 95.4 / 85.5
+     - 83.6
+     - 0.386 / 0.451 / 0.514
+     - 1.11 to 1.12
+     - 1.26 to 1.28
+     - 1.56
+     - 0.065 to 0.097
+     - 248
+     - -54.9
 
 3. Cases found at the crossings
 ===============================
@@ -80,10 +168,10 @@ The start-up figure read 138.4 us against the limit of 100 us (run
 start, the differentiator's output stage kicked its bias line ``nbias_diff``
 by up to 17 mV for a fraction of a microsecond, beyond the 0.5 % the figure
 allows. The line's capacitor ``XCLD`` at the reference is now 6 pF in place of
-2 pF, and the figure reads 83.3 us there (run ``build/sim_fix_startup``). The
+2 pF, and the figure reads 83.3 us there (run ``build/cross_rev2``). The
 case is kept as the own row ``startup_high_supply``, which runs the start-up
-bench at 3.6 V at every locked corner. At fast_cold a kick of 5.9 mV still
-sets the figure, at 92.0 us.
+bench at 3.6 V at every locked corner. At fast_cold a smaller kick still
+sets the figure, at 87.8 us.
 
 3.2 Supply rejection at every crossing
 --------------------------------------
@@ -95,15 +183,14 @@ columns (eletia design failures and fixes, section 3.5).
 3.3 No operating point at slow_bcs_hot
 --------------------------------------
 At slow_bcs_hot ngspice finds no operating point for the TIA at 1 uA: gmin
-stepping, source stepping and the transient fallback fail, or the fallback
-ends in the reference's zero-current state. The ``ac``, ``noise`` and
-``psrr`` benches at 1 uA therefore give no figure there, and the start-up
-bench, whose target is an operating point, fails its comparison. Nodesets on
-the bias nodes, and a hand run with 2000 iterations and 200 gmin and source
-steps, did not help. The start-up transient itself shows the TIA working at
-this crossing: the bias lines reach 0.985 V and ``vin`` 1.333 V within
-100 us, and the loop settles with ``vint`` at ``vmid``. The case is listed
-here and not mended.
+stepping, source stepping and the transient fallback fail. The ``ac``,
+``noise`` and ``psrr`` benches at 1 uA and ``stab_differentiator`` therefore
+give no figure there. Nodesets on the bias nodes, and a hand run with 2000
+iterations and 200 gmin and source steps, did not help. The same crossing
+works in every transient and at 0 uA: the start-up bench reads 57.9 us with
+its target operating point found, ``ac`` at 0 uA gives 0.92 MOhm and
+1.80 MHz, and ``stab_integrator`` and ``stab_servo`` give 66.9 and 84.3 deg.
+The case is listed here and not mended.
 
 3.4 Reference at fast_hot_low
 -----------------------------

@@ -13,7 +13,8 @@ MAGICRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layout picture pulse signoff pytest test clean
+.PHONY: all netlists layout picture pulse signoff pytest test clean \
+        plots build/plots/ac build/plots/noise
 
 all: netlists layout
 
@@ -53,6 +54,28 @@ picture: build/layout/mepr.mag
 
 pulse: netlists
 	signoff sim signoff/eletia.toml pulse --corner tt
+
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+# The plots read only the nominal runs, so --samples 0 leaves out the mismatch
+# rows, which would otherwise draw 20 samples at each corner. signoff empties
+# each --out folder first.
+build/plots/ac: netlists layout
+	signoff sim signoff/eletia.toml ac --corner tt,slow,slow_hot,fast --at idc=1e-6 \
+	    --samples 0 -j 2 --out $@
+
+build/plots/noise: netlists layout
+	signoff sim signoff/eletia.toml noise --corner tt --at idc=0,1e-6 \
+	    --samples 0 -j 2 --out $@
+
+doc/zt.png: build/plots/ac doc/plots.py
+	$(PYTHON) doc/plots.py zt build/plots/ac --out $@
+
+doc/noise.png: build/plots/noise doc/plots.py
+	$(PYTHON) doc/plots.py noise build/plots/noise --out $@
+
+plots: doc/zt.png doc/noise.png
 
 # -----------------------------------------------------------------------------
 # Tests

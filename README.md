@@ -124,6 +124,14 @@ make layout
 make picture
 ```
 
+Run the ac and noise benches and remake the datasheet plots in `doc/`,
+`zt.png` at the four corners and `noise.png` at tt, from the runs in
+`build/plots`:
+
+```
+make plots
+```
+
 Run one bench at a corner crossing that the locked corners leave out, as the
 one-off runs of the corner crossings document did:
 
@@ -153,7 +161,7 @@ come with the machine image, and `.ci/run` stops if one is missing.
 | Magic 8.3 | Draws the MEPR from `layout/mepr.tcl` (`make layout`) |
 | KLayout | The kit's DRC deck (through signoff), and the layout picture (`layout/plot.py`, run with `$PYTHON_EXE`) |
 | IHP SG13G2 kit under `$PDK_ROOT` | Models, xschem symbols, Magic device generators |
-| Python 3.11 with numpy, scipy and pytest | Bench post-processing (`eletia/`) and its tests |
+| Python 3.11 with numpy, scipy, pytest and matplotlib | Bench post-processing (`eletia/`), the datasheet plots (`doc/plots.py`) and their tests |
 
 ## Contents
 
@@ -165,4 +173,4 @@ come with the machine image, and `.ci/run` stops if one is missing.
 | `eletia/` | Measurement code: spot noise, band edges, peaking, phase margin, pulse, settling, start-up |
 | `tests/` | pytest tests with known answers, the run folders they read in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The configurations of the TIA and of the drawn MEPR, the copies of the locked limits, and the pending list |
-| `doc/` | Design review, failure notes, corner crossings, MEPR characterisation and layout picture |
+| `doc/` | Design review, failure notes, corner crossings, MEPR characterisation, layout picture, and the datasheet plots with their script |

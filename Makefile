@@ -13,8 +13,8 @@ MAGICRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layout picture pulse signoff pytest test clean \
-        plots build/plots/ac build/plots/noise
+.PHONY: all netlists layout picture pulse records signoff pytest test clean \
+        plots build/plots/ac build/plots/noise build/records/model build/records/noise
 
 all: netlists layout
 
@@ -76,6 +76,27 @@ doc/noise.png: build/plots/noise doc/plots.py
 	$(PYTHON) doc/plots.py noise build/plots/noise --out $@
 
 plots: doc/zt.png doc/noise.png
+
+# -----------------------------------------------------------------------------
+# Model records
+# -----------------------------------------------------------------------------
+# The model bench at the four corners, and the noise bench at three DC
+# currents beside it. Each record names its runs and commit.
+build/records/model: netlists layout
+	signoff sim signoff/eletia.toml model --corner tt,slow,slow_hot,fast \
+	    --samples 0 -j 4 --out $@
+
+build/records/noise: netlists layout
+	signoff sim signoff/eletia.toml noise --corner tt,slow,slow_hot,fast \
+	    --at idc=0,3e-7,1e-6 --samples 0 -j 4 --out $@
+
+doc/noise_current.png: build/records/model build/records/noise eletia/records.py eletia/model.py
+	$(PYTHON) -m eletia.records noise-current build/records/model build/records/noise doc/noise_current
+
+doc/dynamic_range.png: build/records/model eletia/records.py eletia/model.py
+	$(PYTHON) -m eletia.records dynamic-range build/records/model doc/dynamic_range
+
+records: doc/noise_current.png doc/dynamic_range.png
 
 # -----------------------------------------------------------------------------
 # Tests

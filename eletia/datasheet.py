@@ -1,0 +1,203 @@
+# -----------------------------------------------------------------------------
+# datasheet.py  Datasheet tables from a sign-off run
+# -----------------------------------------------------------------------------
+"""Writes the datasheet's generated tables as reStructuredText.
+
+Usage: python3 -m eletia.datasheet VALUES_CSV MODEL_RUN RUN_NAME OUT
+
+VALUES_CSV is spec/values.csv of a signoff run of signoff/eletia.toml, and
+MODEL_RUN the folder that holds its model runs (model/CORNER/model.json).
+RUN_NAME names the run in the tables' captions. A row of the configuration
+that the run left without a value is printed as such, never dropped.
+"""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+from eletia import characterise
+from eletia.measure import MeasureError
+
+CORNERS = ["tt", "slow", "slow_hot", "fast"]
+SOURCE  = "schematic, MEPR extracted"
+TERMS   = [
+    ("mepr_shot",    "MEPR shot noise, 2qI/N"),
+    ("mepr_thermal", "MEPR thermal noise, 4kT G"),
+    ("ota",          "Integrator OTA and vin, on Cp + Ci"),
+    ("rd",           "Rd with Cf"),
+    ("diff",         "Differentiator opamp and vmid"),
+    ("servo",        "Servo output through the MEPR"),
+    ("rs",           "Rs in series with Cd"),
+]
+
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+
+def rows(config="signoff/eletia.toml"):
+    """Every [[spec]] row of the configuration and its includes, in file order."""
+    found = []
+    path = Path(config)
+    data = tomllib.loads(path.read_text())
+    for include in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        found += rows(include)
+    for row in data.get("spec", []):
+        found.append(row)
+    return found
+
+
+def values(path):
+    """{row: [(where, value)]} of a values.csv."""
+    table = defaultdict(list)
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: not a values table")
+        for record in reader:
+            try:
+                table[record["row"]].append((record["where"], float(record["value"])))
+            except ValueError:
+                raise MeasureError(f"{path}: row {record['row']} at {record['where']}: {record['value']!r} is not a number") from None
+    if not table:
+        raise MeasureError(f"{path}: no values")
+    return table
+
+
+def pending(path="signoff/pending"):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def _number(value):
+    return f"{value:.3g}"
+
+
+def _limit(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{_number(low)} to {_number(high)}"
+    if low is not None:
+        return f">= {_number(low)}"
+    return f"<= {_number(high)}"
+
+
+def _within(row, value):
+    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+
+
+def _table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    out += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return out + [rule]
+
+
+def characteristics(spec_rows, table, open_keys):
+    """Min, typical and max over the corners of every row, with its limit and state."""
+    lines = []
+    for row in spec_rows:
+        name = row["name"]
+        found = table.get(name, [])
+        samples = [value for where, value in found if "sample" in where]
+        nominal = [(where, value) for where, value in found if "sample" not in where]
+        typical = [value for where, value in nominal if where.split()[0] == "tt"]
+        if samples:
+            conditions = f"{len(samples)} samples at {', '.join(row.get('corners', ['tt']))}"
+            spread = samples
+        else:
+            conditions = ", ".join(row.get("corners", CORNERS))
+            spread = [value for _, value in nominal]
+        expected = 1 if samples else len(row.get("corners", CORNERS))
+        reached = len({where.split()[0] for where, _ in nominal}) if not samples else 1
+        if not found:
+            state = "no value"
+        elif any(not _within(row, value) for value in spread):
+            state = "missed"
+        elif reached < expected:
+            state = "no value at a corner"
+        else:
+            state = "met"
+        if row.get("stretch"):
+            state += ", stretch"
+        if f"eletia:spec:{name}" in open_keys:
+            state += ", pending"
+        if not found:
+            lines.append([name, conditions, "", "", "", _limit(row), row.get("unit", ""), state])
+            continue
+        source = "model against " + SOURCE if name.startswith("model") else SOURCE
+        lines.append([
+            name, conditions, _number(min(spread)),
+            " / ".join(_number(value) for value in typical) if typical and not samples else "",
+            _number(max(spread)), _limit(row), row.get("unit", ""), f"{state} ({source})",
+        ])
+    return _table(["Row", "Corners", "Min", "Typ (tt)", "Max", "Limit", "Unit", "State (source)"], lines)
+
+
+def noise_breakdown(model_folder):
+    """Input noise at 100 kHz with 1 uA by source at each corner, from the model runs."""
+    runs = {corner: characterise.load(Path(model_folder, corner, "model.json")) for corner in CORNERS}
+    lines = []
+    for term, label in TERMS:
+        lines.append([label, *(f"{record['figures'][f'term_{term}_fa']:.0f}" for _, record in runs.values())])
+    lines.append(["Model total", *(f"{record['figures']['noise_model']:.0f}" for _, record in runs.values())])
+    lines.append(["Transistors, .noise", *(f"{record['figures']['noise_tia']:.0f}" for _, record in runs.values())])
+    lines.append(["Model error (%)", *(f"{record['figures']['noise_error']:.1f}" for _, record in runs.values())])
+    return _table(["Source (fA/rtHz)", *CORNERS], lines)
+
+
+def model_parameters(model_folder):
+    """The block figures that set the model, at each corner."""
+    names = [
+        ("ci_pf",        "Ci (pF)"),
+        ("cp_pf",        "Cp at 100 kHz (pF)"),
+        ("c_ota_pf",     "OTA input capacitance (pF)"),
+        ("g_mepr_us",    "MEPR conductance at 1 uA (uS)"),
+        ("g_mepr_0_us",  "MEPR conductance at 0 uA (uS)"),
+        ("e_ota_vin_nv", "OTA with vin (nV/rtHz)"),
+        ("e_diff_nv",    "Differentiator opamp with vmid (nV/rtHz)"),
+        ("e_servo_nv",   "Servo output (nV/rtHz)"),
+        ("swing_v",      "Integrator swing about vmid (V)"),
+        ("zt_100k_model", "Zt at 100 kHz (MOhm)"),
+        ("f_low_model",  "Lower cutoff (kHz)"),
+        ("f_high_model", "Upper cutoff (MHz)"),
+        ("dr_100k_db",   "Dynamic range at 100 kHz (dB)"),
+    ]
+    runs = {corner: characterise.load(Path(model_folder, corner, "model.json"))[1] for corner in CORNERS}
+    lines = [[label, *(f"{runs[corner]['figures'][name]:.3g}" for corner in CORNERS)] for name, label in names]
+    return _table(["Figure", *CORNERS], lines)
+
+
+def main(argv):
+    if len(argv) != 5:
+        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        return 2
+    values_path, model_folder, run_name, out = argv[1:]
+    try:
+        table = values(values_path)
+        sections = {
+            "characteristics": characteristics(rows(), table, pending()),
+            "noise": noise_breakdown(model_folder),
+            "parameters": model_parameters(model_folder),
+        }
+        for name, lines in sections.items():
+            Path(f"{out}_{name}.rst").write_text(
+                f".. Generated by eletia/datasheet.py from {run_name}; do not edit.\n\n" + "\n".join(lines) + "\n")
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -406,3 +406,47 @@ device uses ``vdd``, so the rail now stops at the left dummy. The same bench
 then gave -51.4 dB at tt and -64.2 dB at slow_hot (run ``build/sim_fix_psrr2``),
 and DRC and LVS still pass (``signoff run signoff/mepr.toml --only drc,lvs``).
 
+
+4. Model failures
+=================
+
+4.1 Plot names of repeated noise analyses
+-----------------------------------------
+The block deck of the model runs five ``noise`` analyses after an operating
+point and two ``ac`` runs. It read each spectrum from ``noise1``, ``noise3``
+and so on, as the MEPR bench does, and the first read failed with "no such
+plot named noise1": ngspice numbers new plots from one counter for every
+analysis type, so the first noise plots were ``noise2`` and ``noise3``. Each
+read now follows its analysis with ``setplot previous``, which selects the
+spectrum plot whatever its number (hand run of a three-line deck).
+
+4.2 Signs of the sense currents
+-------------------------------
+The first model run stopped at its own check that the MEPR carries the 1 uA
+test current: it read -0.994 uA, and the chord sweep read -1.4 to 0.16 uA.
+Both had taken the current of a sense source with the sign of the MEPR bench,
+whose sources sit the other way round. Current that flows from the chain into
+the sense source's positive node is positive in ngspice, so both now read
+``i()`` without the minus sign (0.994 uA, 6 nA going to the 16 leg sinks).
+
+4.3 Block deck solved as one circuit
+------------------------------------
+With the chord and swing sweeps in the same deck as the followers, the servo
+and three MEPR copies, every point of each sweep solved the whole deck, and a
+corner took 7 minutes before the first noise analysis. The sweeps now run in
+decks of their own with only the reference and the swept block, 10 s each,
+and the block deck takes 2.6 minutes at tt (hand runs in the run folder of
+``signoff sim signoff/eletia.toml model --corner tt``).
+
+4.4 A MEPR of eight elements stops the TIA benches
+--------------------------------------------------
+The first choice for the planted fault that moves the model was the MEPR drawn
+with 8 columns. Every TIA bench that includes the shared nodesets then stopped
+with ".nodeset syntax error", because the nodesets of the chain nodes ``n9``
+to ``n15`` carry expressions, and ngspice rejects an expression on a node that
+the netlist lacks (run ``build/sim_m8`` in a patched copy). A crashed run is
+no catch, so the planted fault that moves the model is Ci at half its length,
+which doubles Zt (2.02 MOhm at tt, run ``build/sim_ci`` in a patched copy) and
+the model's Zt with it. The model itself reads the element count from the
+netlist, and its own chord sweep sets nodesets for the elements it finds. The
+shared nodesets still assume 16 elements.

@@ -20,7 +20,10 @@ class MeasureError(ValueError):
 # -----------------------------------------------------------------------------
 
 def _vector(values, name, positive=False):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not a vector of numbers") from None
     if array.ndim != 1 or array.size < 2:
         raise MeasureError(f"{name}: need a vector of at least two points")
     if not np.all(np.isfinite(array)):
@@ -28,6 +31,16 @@ def _vector(values, name, positive=False):
     if positive and np.any(array <= 0):
         raise MeasureError(f"{name}: holds a value that is not positive")
     return array
+
+
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not a number") from None
+    if not np.isfinite(number):
+        raise MeasureError(f"{name}: not finite")
+    return number
 
 
 def _axis(values, name):
@@ -52,6 +65,7 @@ def _pair(axis, values, axis_name, value_name, positive=False):
 def log_interpolate(frequency, values, at):
     """Value at one frequency, interpolated on log-log axes."""
     f, v = _pair(frequency, values, "frequency", "values", positive=True)
+    at = _number(at, "frequency asked for")
     if f[0] <= 0:
         raise MeasureError("frequency: must be positive")
     if not f[0] <= at <= f[-1]:

@@ -24,6 +24,28 @@ def highpass(f, corner):
     return np.abs(s / (1 + s))
 
 
+def second_order_highpass(f, corner, q):
+    return second_order_lowpass(corner * corner / f, corner, q)
+
+
+def lowpass_edge(corner, q, level=1.0):
+    """Frequency where a second-order low-pass falls to level / sqrt(2) of its dc gain."""
+    # (1 - u)^2 + u / q^2 = 2 / level^2 with u = (f / corner)^2
+    middle = 1 - 1 / (2 * q * q)
+    return corner * np.sqrt(middle + np.sqrt(middle * middle - 1 + 2 / level**2))
+
+
+def highpass_edge(corner, q, level=1.0):
+    return corner * corner / lowpass_edge(corner, q, level)
+
+
+def band_pass(f, lower, upper, q_low, q_high):
+    """Second-order high-pass and low-pass whose -3 dB points lie near lower and upper."""
+    low_corner = lower * lowpass_edge(1.0, q_low)
+    high_corner = upper / lowpass_edge(1.0, q_high)
+    return second_order_highpass(f, low_corner, q_low) * second_order_lowpass(f, high_corner, q_high), low_corner, high_corner
+
+
 # -----------------------------------------------------------------------------
 # Levels
 # -----------------------------------------------------------------------------
@@ -81,6 +103,55 @@ def test_spot_noise_garbled_input_fails():
         measure.spot_noise(FREQUENCY, -np.ones_like(FREQUENCY), 1e5)
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def rc_thermal_density(f, resistance, capacitance, temperature=300.0):
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    return np.sqrt(4 * BOLTZMANN * temperature * resistance / (1 + (f / corner) ** 2))
+
+
+def test_spot_noise_of_rc_thermal_noise():
+    # 1 MOhm and 1 pF put the corner at 159.15 kHz, between two grid points
+    resistance, capacitance = 1e6, 1e-12
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    density = rc_thermal_density(FREQUENCY, resistance, capacitance)
+    on_grid = FREQUENCY[800]
+    assert on_grid == pytest.approx(1e5, rel=1e-12)
+    flat = np.sqrt(4 * BOLTZMANN * 300.0 * resistance)
+    assert measure.spot_noise(FREQUENCY, density, on_grid) == pytest.approx(flat / np.sqrt(1 + (1e5 / corner) ** 2), rel=1e-9)
+    assert not np.any(np.isclose(FREQUENCY, corner, rtol=1e-4))
+    assert measure.spot_noise(FREQUENCY, density, corner) == pytest.approx(flat / np.sqrt(2), rel=1e-4)
+    assert measure.spot_noise(FREQUENCY, density, corner) == pytest.approx(91.01e-9, rel=1e-3)
+
+
+def test_spot_noise_keeps_the_unit_of_the_density():
+    resistance, capacitance = 1e6, 1e-12
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    power = rc_thermal_density(FREQUENCY, resistance, capacitance) ** 2
+    assert measure.spot_noise(FREQUENCY, power, corner) == pytest.approx(2 * BOLTZMANN * 300.0 * resistance, rel=1e-4)
+
+
+def test_spot_noise_of_second_order_response():
+    # white noise through a low-pass of Q 2 reads Q times the white level at f0
+    white = 200e-15
+    for corner in (1e6, 1.2345e6):
+        density = white * second_order_lowpass(FREQUENCY, corner, 2.0)
+        assert measure.spot_noise(FREQUENCY, density, corner) == pytest.approx(2.0 * white, rel=1e-3)
+        assert measure.spot_noise(FREQUENCY, density, corner / 10) == pytest.approx(
+            white / abs(1 - 0.01 + 0.1j / 2.0), rel=1e-4)
+
+
+def test_spot_noise_between_coarse_points_of_second_order_roll_off():
+    # far above f0 the density falls as (f0 / f)^2, which log-log interpolation
+    # follows exactly and linear interpolation misses by 4 %
+    frequency = np.logspace(1, 8, 71)
+    white, corner = 1e-12, 1e3
+    density = white * second_order_lowpass(frequency, corner, 2.0)
+    at = np.sqrt(frequency[50] * frequency[51])
+    assert measure.spot_noise(frequency, density, at) == pytest.approx(white * (corner / at) ** 2, rel=1e-3)
+
+
 # -----------------------------------------------------------------------------
 # Cutoffs
 # -----------------------------------------------------------------------------
@@ -115,6 +186,42 @@ def test_cutoff_missing_edge_fails():
         measure.cutoffs(FREQUENCY, highpass(FREQUENCY, 1e3), 100e3)
 
 
+def test_second_order_edge_formula():
+    assert lowpass_edge(1.0, 1 / np.sqrt(2)) == pytest.approx(1.0, rel=1e-12)
+    assert lowpass_edge(1.0, 0.5) == pytest.approx(np.sqrt(np.sqrt(2) - 1), rel=1e-12)
+    assert lowpass_edge(1.0, 2.0) == pytest.approx(1.4845, abs=1e-4)
+    assert second_order_lowpass(lowpass_edge(1e6, 2.0), 1e6, 2.0) == pytest.approx(1 / np.sqrt(2), rel=1e-12)
+    assert second_order_highpass(highpass_edge(1e3, 2.0), 1e3, 2.0) == pytest.approx(1 / np.sqrt(2), rel=1e-12)
+
+
+@pytest.mark.parametrize("q_low, q_high", [(0.5, 2.0), (2.0, 0.5), (1.0, 1.3)])
+def test_cutoffs_of_second_order_band_edges(q_low, q_high):
+    magnitude, low_corner, high_corner = band_pass(FREQUENCY, 1e3, 2e6, q_low, q_high)
+    level = measure.log_interpolate(FREQUENCY, magnitude, 100e3)
+    lower, upper = measure.cutoffs(FREQUENCY, magnitude, 100e3)
+    assert lower == pytest.approx(highpass_edge(low_corner, q_low, level), rel=1e-3)
+    assert upper == pytest.approx(lowpass_edge(high_corner, q_high, level), rel=1e-3)
+    assert lower == pytest.approx(1e3, rel=0.01)
+    assert upper == pytest.approx(2e6, rel=0.01)
+
+
+def test_cutoffs_of_peaking_band_edges_are_not_the_natural_frequencies():
+    magnitude, low_corner, high_corner = band_pass(FREQUENCY, 1e3, 2e6, 2.0, 2.0)
+    lower, upper = measure.cutoffs(FREQUENCY, magnitude, 100e3)
+    assert lower == pytest.approx(low_corner / 1.4845, rel=2e-3)
+    assert upper == pytest.approx(high_corner * 1.4845, rel=2e-3)
+    assert lower < 0.7 * low_corner
+    assert upper > 1.4 * high_corner
+
+
+def test_cutoffs_come_lower_first():
+    magnitude, _, _ = band_pass(FREQUENCY, 1e3, 2e6, 1.0, 1.0)
+    lower, upper = measure.cutoffs(FREQUENCY, magnitude, 100e3)
+    assert lower < 100e3 < upper
+    assert lower == pytest.approx(1e3, rel=0.01)
+    assert upper == pytest.approx(2e6, rel=0.01)
+
+
 # -----------------------------------------------------------------------------
 # Peaking
 # -----------------------------------------------------------------------------
@@ -146,6 +253,110 @@ def test_peaking_finds_either_band_edge():
 def test_peaking_garbled_input_fails():
     with pytest.raises(MeasureError):
         measure.peaking_db(FREQUENCY, np.zeros_like(FREQUENCY), 100e3)
+
+
+@pytest.mark.parametrize("q_low, q_high", [(2.0, 1.2), (1.2, 2.0)])
+def test_peaking_takes_the_larger_of_two_peaks(q_low, q_high):
+    magnitude, low_corner, high_corner = band_pass(FREQUENCY, 1e3, 2e6, q_low, q_high)
+    reference = second_order_highpass(1e5, low_corner, q_low) * second_order_lowpass(1e5, high_corner, q_high)
+    expected = 20 * np.log10(peak_of_lowpass(max(q_low, q_high)) / reference)
+    smaller = 20 * np.log10(peak_of_lowpass(min(q_low, q_high)) / reference)
+    assert expected - smaller > 3.5
+    assert measure.peaking_db(FREQUENCY, magnitude, 100e3) == pytest.approx(expected, abs=0.01)
+
+
+def test_peaking_is_zero_without_a_peak_and_positive_with_one():
+    # an RC band-pass is largest at the geometric mean of its corners, 1 / (1 + 1e3 / 2e6)
+    flat = highpass(FREQUENCY, 1e3) * first_order_lowpass(FREQUENCY, 2e6)
+    highest = 1 / (1 + 1e3 / 2e6)
+    assert measure.peaking_db(FREQUENCY, flat, 100e3) == pytest.approx(
+        20 * np.log10(highest / (highpass(1e5, 1e3) * first_order_lowpass(1e5, 2e6))), abs=1e-4)
+    assert abs(measure.peaking_db(FREQUENCY, flat, 100e3)) < 0.01
+    peaked = highpass(FREQUENCY, 10) * second_order_lowpass(FREQUENCY, 2e6, 2.0)
+    expected = 20 * np.log10(peak_of_lowpass(2.0) / (highpass(1e5, 10) * second_order_lowpass(1e5, 2e6, 2.0)))
+    assert expected == pytest.approx(6.28, abs=0.01)
+    assert measure.peaking_db(FREQUENCY, peaked, 100e3) == pytest.approx(expected, abs=0.01)
+
+
+def test_peaking_of_a_transimpedance_in_ohms():
+    peaked = 1e6 * highpass(FREQUENCY, 10) * second_order_lowpass(FREQUENCY, 2e6, 2.0)
+    reference = 1e6 * highpass(1e5, 10) * second_order_lowpass(1e5, 2e6, 2.0)
+    assert measure.peaking_db(FREQUENCY, peaked, 100e3) == pytest.approx(
+        20 * np.log10(1e6 * peak_of_lowpass(2.0) / reference), abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Missing and garbled responses
+# -----------------------------------------------------------------------------
+
+def good_response():
+    return FREQUENCY.copy(), highpass(FREQUENCY, 1e3) * first_order_lowpass(FREQUENCY, 2e6)
+
+
+RESPONSE_MEASURES = {
+    "spot_noise": measure.spot_noise,
+    "cutoffs":    measure.cutoffs,
+    "peaking_db": measure.peaking_db,
+}
+
+
+def garble(kind):
+    frequency, magnitude = good_response()
+    if kind == "no frequency":
+        return None, magnitude
+    if kind == "no magnitude":
+        return frequency, None
+    if kind == "empty":
+        return np.array([]), np.array([])
+    if kind == "single point":
+        return frequency[800:801], magnitude[800:801]
+    if kind == "lengths differ":
+        return frequency, magnitude[:-1]
+    if kind == "nan":
+        magnitude[900] = np.nan
+    elif kind == "infinite":
+        magnitude[900] = np.inf
+    elif kind == "reversed axis":
+        return frequency[::-1], magnitude[::-1]
+    elif kind == "repeated frequency":
+        frequency[901] = frequency[900]
+    elif kind == "zero magnitude":
+        magnitude[900] = 0.0
+    elif kind == "negative magnitude":
+        magnitude[900] = -magnitude[900]
+    elif kind == "zero frequency":
+        frequency[0] = 0.0
+    elif kind == "two dimensional":
+        return np.vstack([frequency, frequency]), np.vstack([magnitude, magnitude])
+    elif kind == "text":
+        return frequency, ["n/a"] * frequency.size
+    elif kind == "ragged":
+        return frequency, [[value] for value in magnitude[:-1]] + [[1.0, 2.0]]
+    return frequency, magnitude
+
+
+GARBLES = ["no frequency", "no magnitude", "empty", "single point", "lengths differ", "nan", "infinite",
+           "reversed axis", "repeated frequency", "zero magnitude", "negative magnitude", "zero frequency",
+           "two dimensional", "text", "ragged"]
+
+
+@pytest.mark.parametrize("name", RESPONSE_MEASURES)
+def test_good_response_passes(name):
+    RESPONSE_MEASURES[name](*good_response(), 100e3)
+
+
+@pytest.mark.parametrize("kind", GARBLES)
+@pytest.mark.parametrize("name", RESPONSE_MEASURES)
+def test_garbled_response_fails(name, kind):
+    with pytest.raises(MeasureError):
+        RESPONSE_MEASURES[name](*garble(kind), 100e3)
+
+
+@pytest.mark.parametrize("at", [None, float("nan"), float("inf"), "100k", 5.0, 1e9])
+@pytest.mark.parametrize("name", RESPONSE_MEASURES)
+def test_missing_or_outside_frequency_fails(name, at):
+    with pytest.raises(MeasureError):
+        RESPONSE_MEASURES[name](*good_response(), at)
 
 
 # -----------------------------------------------------------------------------

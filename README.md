@@ -104,8 +104,16 @@ schematic MEPR meets them, with `vint` 28.6 mV from `vmid` at 5 ms and the loop 
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The main
 configuration ends with SIGNOFF OPEN: the settling and recovery rows at
-slow_hot, the model, two planted circuit faults and the datasheet are still
-open, and stand in `signoff/pending`, which CI prints.
+slow_hot, the model, the planted circuit fault that moves a model figure and
+the datasheet are still open, and stand in `signoff/pending`, which CI prints.
+
+The faults check of the main configuration plants a schematic slip in a copy
+of the project and remakes its netlists. In `tests/faults/diff_miller_cap_length.patch`
+the length of the differentiator opamp's Miller capacitor CC is entered as
+2.2 um in place of 22 um. The row pm_differentiator catches it, because the
+phase margin drops below 45 degrees at every corner (32.3 to 36.9 degrees,
+against 91.2 to 107 degrees on the clean design, from `signoff sim` of
+stab_differentiator at the four corners).
 
 ## Use
 

@@ -390,9 +390,40 @@ MEPR, after the three recorded attempts above (the layout changes, the
 recovery diodes and the wider legs). The analysis points at the leg's
 time constant, Cf over the leg diode's transconductance, about 1.1 ms at
 150 pA, against the 50 mV test on ``vint`` that the 25 mV static offset of
-the servo already half uses. A leg of two 1 um units in parallel, which keeps
-the narrow-device ratio and doubles the leg's transconductance, is the next
-change to try, and it needs room for one more long device in each column.
+the servo already half uses.
+
+A fourth attempt was tried on the netlist before any layout work: each
+element's leg sink ``Ms`` and leg diode ``Mb`` were repeated as 2, 3 and 4
+parallel 1 um units in the extracted MEPR of the ``settle`` run at slow_hot
+(run ``build/sim_settle_base``, netlist edited by hand, ngspice run by hand
+in ``build/exp_leg``, ``build/exp_leg3`` and ``build/exp_leg4``). The units
+keep the narrow-device ratio, so the element's gate drive and the chord stay
+where they were. The results are given below.
+
+=======================  ===========================  ==============
+Leg units per element    ``vint`` from ``vmid`` at    Recovery (ms)
+                         5 ms (mV)
+=======================  ===========================  ==============
+1 (drawn)                78.0                         no value
+2                        43.8                         4.85
+3                        31.9                         4.54
+4                        27.5                         4.38
+=======================  ===========================  ==============
+
+With four units, the eight mismatch samples of ``recovery_mismatch`` (sample
+run folders of ``build/sim_leg_mm``, netlists edited the same way) recovered
+in 4.20 to 4.93 ms with ``vint`` 22.6 to 46.9 mV from ``vmid`` at 5 ms. The
+MEPR's chord at 1 uA moved from 0.509 to 0.503 V and its noise at 100 kHz rose
+from 193 to 201 fA/rtHz (``mepr_alone`` at slow_hot and 27 C, ``build/exp_ma``).
+The waveforms show where the rest of the time goes: ``vint`` stays at its
+clamp for 3.2 ms while Ra's current of about 5 nA recharges C1 and ``outdc``
+climbs by the chord, and the legs only shorten the tail after it. The four
+units were not drawn. The worst sample passes by 0.07 ms before the new
+devices add their own wiring to the gate nodes, which is the capacitance
+that causes the miss, and three more 100 um leg diodes need about 9 um more
+column pitch. The servo's slew through Ra is the lever that is left, and it
+moves fz and with it the lower cutoff, so it is a change of the servo's
+design rather than of the MEPR.
 
 3.5 Supply ripple through the MEPR's vdd rail
 ---------------------------------------------

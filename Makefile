@@ -13,7 +13,7 @@ MAGICRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists layout picture pulse records signoff pytest test clean \
+.PHONY: all netlists layout picture pulse records datasheet signoff pytest test clean \
         plots build/plots/ac build/plots/noise build/records/model build/records/noise
 
 all: netlists layout
@@ -97,6 +97,17 @@ doc/dynamic_range.png: build/records/model eletia/records.py eletia/model.py
 	$(PYTHON) -m eletia.records dynamic-range build/records/model doc/dynamic_range
 
 records: doc/noise_current.png doc/dynamic_range.png
+
+# -----------------------------------------------------------------------------
+# Datasheet tables
+# -----------------------------------------------------------------------------
+# Written from the sign-off run that make test leaves in build/signoff, which
+# RUN names in the tables.
+SIGNOFF_RUN ?= build/signoff/eletia/spec
+RUN         ?= make test at $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) -m eletia.datasheet $(SIGNOFF_RUN)/values.csv $(SIGNOFF_RUN)/model "$(RUN)" doc/datasheet
 
 # -----------------------------------------------------------------------------
 # Tests

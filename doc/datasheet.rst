@@ -1,0 +1,216 @@
+=================
+eletia datasheet
+=================
+
+1. Description
+==============
+
+eletia is a photocurrent front end in IHP SG13G2. An integrator-differentiator
+transimpedance amplifier turns the current of a 5 pF photodiode into a voltage
+with a flat transimpedance of Rd Cd / Ci = 1 MOhm between about 1.5 kHz and
+1.5 MHz. A DC servo returns the photodiode's ambient current, up to 1 uA,
+through a 16-element multi-element pseudo-resistor (MEPR), whose pseudo
+current mirror sets its resistance from one tuning current. A chain of N
+elements in weak inversion makes a shot noise of 2qI/N, so the ambient current
+costs far less noise than a resistor of the same DC drop would.
+
+Every MOS device is sg13_hv, resistors are rppd and capacitors cap_cmim. The
+MEPR is drawn in Magic and simulated as extracted from its layout. The other
+blocks are schematics with estimated wire loads.
+
+The block diagram is given below.
+
+::
+
+                 Ci 1.5 pF
+              +----||-----+
+              |           |
+     in ------+--[ota_int]+-- vint --+--[diff_amp]--------------- out
+     (5 pF    |  (inp=vin)|          |   Cd 6 pF, Rd 250 kOhm
+      source) |           |          |
+              |           |          +--[servo_filter]-- outdc
+              +--[ mepr ]-+---------------------------+
+               16 elements, itune
+
+     [bias]  vin, vmid = vin + 0.2 V, three 10 uA bias lines, start-up
+
+The photodiode draws its current out of ``in``. The folded-cascode OTA
+integrates it on Ci, so ``vint`` rises. The two-stage differentiator turns
+``vint`` back into a flat transimpedance, and ``out`` falls by Zt times the
+current. The servo filter, a unity inverter followed by an integrator with
+gamma = C1/C2 = 64 and a zero from the pseudo-resistor Ra, drives ``outdc`` so
+that the MEPR supplies the DC current and ``vint`` returns to ``vmid``.
+
+2. Pins
+=======
+
+The pins of the top level ``tia`` are listed below.
+
+=========  =========  ====================================================
+Pin        Direction  Function
+=========  =========  ====================================================
+``vdd``    supply     3.0 to 3.6 V
+``vss``    supply     ground and substrate
+``in``     input      photodiode cathode, held at ``vin`` (about 1.25 V)
+``itune``  input      MEPR and Ra tuning current, 0.25 uA into the pin
+``out``    output     signal, quiescent at ``vmid``, falls with photocurrent
+``outdc``  output     servo output, ``vin`` plus the MEPR chord
+=========  =========  ====================================================
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet holds under the conditions below. The four
+corners of the tables are tt (typical, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C,
+wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs passives) and fast (ff, 3.6 V,
+85 C, bcs passives).
+
+=========================  =================================================
+Condition                  Value
+=========================  =================================================
+Supply                     3.0 to 3.6 V
+Temperature                -40 to 85 C
+Tuning current             0.25 uA from a source on ``vdd``, at every corner
+Source                     5 pF photodiode with its junction
+DC input current           0 to 1 uA
+Load                       5 pF on ``out``, 2 pF on ``outdc``
+=========================  =================================================
+
+4. Electrical characteristics
+=============================
+
+The table gives every row of the specification and the project's own rows,
+with the smallest, typical and largest figure over the corners that the row
+names, or over its mismatch samples. It is written by ``eletia/datasheet.py``
+from the sign-off run named in its first line. Every figure comes from ngspice
+on the schematic netlists with the MEPR extracted from its layout, except
+``model_noise``, which compares the model with that netlist. A row at 0 and
+1 uA, or at three temperatures, gives every combination in its range.
+
+.. include:: datasheet_characteristics.rst
+
+The rows that stand open are listed in ``signoff/pending`` with their reason.
+The settling row and the two recovery rows miss at slow_hot on the drawn MEPR,
+where the loop returns after 5 ms. Three attempts on the drawn MEPR, a fourth
+on its netlist and the analysis are in the eletia design failures and fixes,
+section 3.4. The stretch row ``dc_range``
+(2 uA at 3.0 V) is not planned for, because the MEPR window does not hold 2 uA
+at 3.0 V, and ``noise_100k_typical`` (180 fA/rtHz) is missed.
+
+5. Transimpedance
+=================
+
+The transimpedance against frequency at 1 uA is shown below for the four
+corners (ac bench, ``make plots``). The band edges and the flat value at
+100 kHz are the rows ``f_low``, ``f_high`` and ``zt_100k`` of section 4.
+
+.. image:: zt.png
+
+6. Input noise
+==============
+
+Input noise against frequency at tt, with 0 and 1 uA of DC current, is shown
+below (noise bench, ``make plots``). By the model's terms at tt, the MEPR
+dominates from about 30 to 300 kHz. Below that the flicker noise of the OTA,
+of the servo and of the differentiator's opamp, referred through the
+integrator, takes over, and above it the OTA's noise on Cp + Ci and the
+thermal noise of Rs rise with frequency. The model gives 2990 fA/rtHz at 1 kHz
+and 550 fA/rtHz at 1 MHz (``make records``, run ``build/records/model``)
+against 3130 and 735 from ``.noise`` (``make plots``, run
+``build/plots/noise``).
+
+.. image:: noise.png
+
+The model of section 11 splits the noise at 100 kHz with 1 uA by source. The
+table gives each term in fA/rtHz, the model's total, the transistors' own
+figure from ``.noise`` on the whole TIA and the model's error.
+
+.. include:: datasheet_noise.rst
+
+Input noise at 100 kHz against DC current is shown below, from the model
+(lines) and from ``.noise`` on the transistors at 0, 0.3 and 1 uA (dots). The
+figures are in ``noise_current.csv`` beside this document, written by
+``make records``.
+
+.. image:: noise_current.png
+
+7. Supply rejection
+===================
+
+``vin`` and ``vmid`` are the reference's current in a cascoded resistor string
+with a 15 us filter, so they do not follow the supply. The row
+``supply_rejection`` of section 4 gives ``out`` per volt of ``vdd`` ripple at
+100 kHz with 1 uA (``psrr`` bench). The bench also prints the rejection at
+10 kHz and at 1 MHz. At 1 MHz it is poor, and it is printed, not bounded.
+
+8. Recovery after a DC step
+===========================
+
+A DC step of the photocurrent drives ``vint`` to its clamp within
+microseconds, because the servo is far slower than the integrator. Ra's
+conductance rises with the voltage across it and recharges C1, and the loop
+returns. The rows ``recovery`` and ``recovery_fall`` of section 4 give the
+time from a 0 to 1 uA and a 1 to 0 uA step with a 10 us edge until ``in`` is
+within 1 mV of ``vin`` and ``vint`` within 50 mV of ``vmid``. ``settling`` and
+``settling_fall`` give the error of ``out`` from 5 ms after the step. The
+rising step misses at slow_hot, as section 4 states.
+
+9. Start-up
+===========
+
+The reference starts from a supply ramp of 10 us from 0 V. The row
+``startup`` gives the time until every bias line, ``vin`` and ``vmid`` are
+within 5 % of their working values, ``startup_high_supply`` the same at
+3.6 V, and ``startup_slow_ramp`` after a 10 ms ramp. ``startup_loop`` gives
+the time until the whole TIA, servo included, has settled.
+
+10. Mismatch
+============
+
+Mismatch is drawn with fixed seeds, one instance per matched unit. The rows
+``f_low_mismatch`` (20 samples at tt), ``offset_mismatch`` (20 samples at
+fast, where the integrator's offset spreads most), ``mepr_chord_mismatch``
+(20 samples at slow_hot, where the chord is largest) and
+``recovery_mismatch`` (8 samples at slow_hot) are in section 4.
+
+11. Model
+=========
+
+``eletia/model.py`` is a small-signal model of the TIA. KCL at ``in`` gives
+vint / I = A / D, with D = jw(Cp + Ci) + G + A (jw Ci + G H_s), where A is the
+OTA's gain, G the MEPR's conductance and H_s the servo's transfer. The
+differentiator multiplies by -Zf/Zin closed around its opamp's gain. The input
+noise is the root sum of squares of the MEPR's 2qI/N and 4kT G, the OTA's
+noise on jw(Cp + Ci) + G, the servo's output noise through G, and the thermal
+noise of Zf and Zin and the differentiator opamp's noise referred through the
+transfer.
+
+Its parameters come from block runs at the same corner, in the command bench
+``model`` (``eletia/characterise.py``): the OTA and the differentiator opamp
+as followers for their gain and noise, the OTA's input capacitance open loop,
+the servo filter for H_s and its output noise, the differentiator's networks,
+Ci and the photodiode for their admittances, and the extracted MEPR for its
+chord sweep and admittance. The bench then runs the TIA's own noise deck and
+prints the model's error, the row ``model_noise``. The block figures of the
+run are given below.
+
+.. include:: datasheet_parameters.rst
+
+The integrator's swing-limited dynamic range is shown below: the largest sine
+input current at each frequency that keeps ``vint`` within its measured swing
+(where the gain of a gain-of-ten stage stays above 90 %), in rms, over the rms
+input noise between the band edges. It comes from the model (``make records``,
+``dynamic_range.csv``).
+
+.. image:: dynamic_range.png
+
+12. Layout
+==========
+
+The MEPR is drawn by ``layout/mepr.tcl`` as one row of 16 element columns in a
+common-centroid order, with dummies at both ends, and measures 976 um by
+167 um (163,109 um2). Its DRC, LVS and extraction pass in
+``signoff/mepr.toml``, and its layout is described in the eletia MEPR
+characterisation, section 4. The other blocks are not drawn.
+
+.. image:: mepr_layout.png

@@ -101,7 +101,8 @@ at 3.0 V, and ``noise_100k_typical`` (180 fA/rtHz) is missed.
 =================
 
 The transimpedance against frequency at 1 uA is shown below for the four
-corners (ac bench, ``make plots``). The band edges and the flat value at
+corners (ac bench, ``make plots`` at commit 192336a, whose circuits and benches
+are those of the sign-off run of section 4). The band edges and the flat value at
 100 kHz are the rows ``f_low``, ``f_high`` and ``zt_100k`` of section 4.
 
 .. image:: zt.png
@@ -110,27 +111,29 @@ corners (ac bench, ``make plots``). The band edges and the flat value at
 ==============
 
 Input noise against frequency at tt, with 0 and 1 uA of DC current, is shown
-below (noise bench, ``make plots``). By the model's terms at tt, the MEPR
-dominates from about 30 to 300 kHz. Below that the flicker noise of the OTA,
-of the servo and of the differentiator's opamp, referred through the
-integrator, takes over, and above it the OTA's noise on Cp + Ci and the
-thermal noise of Rs rise with frequency. The model gives 2990 fA/rtHz at 1 kHz
-and 550 fA/rtHz at 1 MHz (``make records``, run ``build/records/model``)
-against 3130 and 735 from ``.noise`` (``make plots``, run
-``build/plots/noise``).
+below (noise bench, ``make plots`` at commit 192336a). By the model's terms at tt, the MEPR
+dominates from about 30 to 300 kHz. Below that the terms of the OTA, of the
+servo and of the differentiator's opamp rise and take over, and above it the
+OTA's noise on Cp + Ci and the thermal noise of Rs rise with frequency. The model gives 2990 fA/rtHz at 1 kHz
+and 550 fA/rtHz at 1 MHz (``make records`` at commit d1d7987, run
+``build/records/model``) against 3130 and 735 from ``.noise`` (``make plots``,
+run ``build/plots/noise``).
 
 .. image:: noise.png
 
 The model of section 11 splits the noise at 100 kHz with 1 uA by source. The
 table gives each term in fA/rtHz, the model's total, the transistors' own
-figure from ``.noise`` on the whole TIA and the model's error.
+figure from ``.noise`` on the whole TIA and the model's error, from the
+``model`` runs of the sign-off run of section 4.
 
 .. include:: datasheet_noise.rst
 
 Input noise at 100 kHz against DC current is shown below, from the model
 (lines) and from ``.noise`` on the transistors at 0, 0.3 and 1 uA (dots). The
-figures are in ``noise_current.csv`` beside this document, written by
-``make records``.
+figures are in ``noise_current.csv`` beside this document, from ``make
+records`` at commit d1d7987, whose circuits and benches are those of the
+sign-off run. The model reads 3 to 8 % above the transistors over the whole
+range, and every corner meets the noise limit at 1 uA.
 
 .. image:: noise_current.png
 
@@ -191,16 +194,20 @@ as followers for their gain and noise, the OTA's input capacitance open loop,
 the servo filter for H_s and its output noise, the differentiator's networks,
 Ci and the photodiode for their admittances, and the extracted MEPR for its
 chord sweep and admittance. The bench then runs the TIA's own noise deck and
-prints the model's error, the row ``model_noise``. The block figures of the
-run are given below.
+prints the model's error, the row ``model_noise``, which is met at every
+corner. The block figures of the sign-off run of section 4 are given below.
+The model's band edges and Zt come from the same runs and are printed beside
+the rows. Zt agrees within 1 % and the upper cutoff within 2 %, and the lower
+cutoff reads 6 to 10 % below the ac bench's.
 
 .. include:: datasheet_parameters.rst
 
 The integrator's swing-limited dynamic range is shown below: the largest sine
 input current at each frequency that keeps ``vint`` within its measured swing
 (where the gain of a gain-of-ten stage stays above 90 %), in rms, over the rms
-input noise between the band edges. It comes from the model (``make records``,
-``dynamic_range.csv``).
+input noise between the band edges. It comes from the model (``make records``
+at commit d1d7987, ``dynamic_range.csv``). At 100 kHz it is 61 dB at tt and
+57 dB at fast, where the swing is smallest.
 
 .. image:: dynamic_range.png
 

@@ -68,6 +68,35 @@ def values(path):
     return table
 
 
+def from_runs(spec_folder, row):
+    """[(where, value)] of a row's figure from the post output of its runs.
+
+    signoff leaves a row out of values.csv when one of its runs gave no
+    value, so the figures of the other runs are read from their post.log.
+    Rows with conditions (at) are not read this way.
+    """
+    if row.get("at") or "." not in row.get("figure", ""):
+        return []
+    bench, figure = row["figure"].split(".", 1)
+    found = []
+    for folder in sorted(Path(spec_folder, bench).glob("*")):
+        log = folder / "post.log"
+        corner = next((name for name in sorted(CORNERS, key=len, reverse=True) if folder.name.startswith(name)), None)
+        if corner is None or not log.is_file():
+            continue
+        rest = folder.name[len(corner):]
+        if rest and not rest.startswith("_sample_"):
+            continue
+        if corner not in row.get("corners", CORNERS) or bool(rest) != bool(row.get("samples")):
+            continue
+        for line in log.read_text().splitlines():
+            words = line.split()
+            if len(words) == 3 and words[0] == figure and words[1] == "=":
+                where = corner + (f" sample {rest[len('_sample_'):]}" if rest else "")
+                found.append((where, float(words[2])))
+    return found
+
+
 def pending(path="signoff/pending"):
     keys = set()
     for line in Path(path).read_text().splitlines():
@@ -81,16 +110,21 @@ def pending(path="signoff/pending"):
 # -----------------------------------------------------------------------------
 
 def _number(value):
-    return f"{value:.3g}"
+    """Three significant digits, kept as such (1.00, not 1), whole numbers from 1000."""
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:#.3g}".rstrip(".")
 
 
 def _limit(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
-        return f"{_number(low)} to {_number(high)}"
+        return f"{low:g} to {high:g}"
     if low is not None:
-        return f">= {_number(low)}"
-    return f"<= {_number(high)}"
+        return f">= {low:g}"
+    return f"<= {high:g}"
 
 
 def _within(row, value):
@@ -110,29 +144,33 @@ def _markdown(header, lines):
     return out + ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
 
 
-def characteristics(spec_rows, table, open_keys, markdown=False):
+def characteristics(spec_rows, table, open_keys, markdown=False, spec_folder=None):
     """Min, typical and max over the corners of every row, with its limit and state."""
     lines = []
     for row in spec_rows:
         name = row["name"]
         found = table.get(name, [])
+        read = False
+        if not found and spec_folder is not None:
+            found = from_runs(spec_folder, row)
+            read = bool(found)
         samples = [value for where, value in found if "sample" in where]
         nominal = [(where, value) for where, value in found if "sample" not in where]
         typical = [value for where, value in nominal if where.split()[0] == "tt"]
-        if samples:
-            conditions = f"{len(samples)} samples at {', '.join(row.get('corners', ['tt']))}"
+        if row.get("samples"):
+            conditions = f"{row['samples']} samples at {', '.join(row.get('corners', ['tt']))}"
             spread = samples
         else:
             conditions = ", ".join(row.get("corners", CORNERS))
             spread = [value for _, value in nominal]
-        expected = 1 if samples else len(row.get("corners", CORNERS))
-        reached = len({where.split()[0] for where, _ in nominal}) if not samples else 1
+        expected = row["samples"] if row.get("samples") else len(row.get("corners", CORNERS))
+        reached = len(samples) if row.get("samples") else len({where.split()[0] for where, _ in nominal})
         if not found:
             state = "no value"
         elif any(not _within(row, value) for value in spread):
             state = "missed"
         elif reached < expected:
-            state = "no value at a corner"
+            state = "no value in a run" if row.get("samples") else "no value at a corner"
         else:
             state = "met"
         if row.get("stretch"):
@@ -143,6 +181,8 @@ def characteristics(spec_rows, table, open_keys, markdown=False):
             lines.append([name, conditions, "", "", "", _limit(row), row.get("unit", ""), state])
             continue
         source = "model against " + SOURCE if name.startswith("model") else SOURCE
+        if read:
+            source += ", from the runs' post output"
         lines.append([
             name, conditions, _number(min(spread)),
             " / ".join(_number(value) for value in typical) if typical and not samples else "",
@@ -194,7 +234,7 @@ def main(argv):
     try:
         table = values(values_path)
         sections = {
-            "characteristics": characteristics(rows(), table, pending()),
+            "characteristics": characteristics(rows(), table, pending(), spec_folder=Path(values_path).parent),
             "noise": noise_breakdown(model_folder),
             "parameters": model_parameters(model_folder),
         }
@@ -203,7 +243,7 @@ def main(argv):
                 f".. Generated by eletia/datasheet.py from {run_name}; do not edit.\n\n" + "\n".join(lines) + "\n")
         summary = Path("build", "datasheet_summary.md")
         summary.parent.mkdir(exist_ok=True)
-        summary.write_text("\n".join(characteristics(rows(), table, pending(), markdown=True)) + "\n")
+        summary.write_text("\n".join(characteristics(rows(), table, pending(), markdown=True, spec_folder=Path(values_path).parent)) + "\n")
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

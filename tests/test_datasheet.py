@@ -30,7 +30,7 @@ def test_min_typical_max_and_state(tmp_path):
         "offset,fast sample 1,0.6,mV,schematic", "offset,fast sample 2,-0.1,mV,schematic", "offset,fast sample 3,0.2,mV,schematic",
     ]) + "\n")
     table = {line.split()[0]: line for line in datasheet.characteristics(ROWS, datasheet.values(path), set())[3:-1]}
-    assert table["zt_100k"].split()[5:10] == ["0.91", "1.02", "/", "1.01", "1.12"]
+    assert table["zt_100k"].split()[5:10] == ["0.910", "1.02", "/", "1.01", "1.12"]
     assert "met" in table["zt_100k"]
     assert "missed" in table["noise_100k"] and "no value at a corner" not in table["noise_100k"]
     assert "met" in table["power"]
@@ -53,3 +53,18 @@ def test_garbled_or_empty_values_fail(tmp_path):
     bad.write_text("a,b\n1,2\n")
     with pytest.raises(MeasureError):
         datasheet.values(bad)
+
+
+def test_runs_fill_a_row_that_the_values_table_left_out(tmp_path):
+    row = {"name": "settling", "figure": "settle.error_5ms", "max": 10, "unit": "mV"}
+    mismatch = {"name": "recovery_mismatch", "figure": "settle.recovery", "max": 5, "samples": 2, "corners": ["slow_hot"]}
+    for folder, text in [("tt", "error_5ms = 0.0075\nrecovery = 3.4\n"), ("slow_hot", "settle: loop not recovered\n"),
+                         ("fast", "error_5ms = 0.017\n"), ("slow_hot_sample_1", "recovery = 4.9\n"), ("slow_hot_sample_2", "no figure\n")]:
+        (tmp_path / "settle" / folder).mkdir(parents=True)
+        (tmp_path / "settle" / folder / "post.log").write_text(text)
+    assert datasheet.from_runs(tmp_path, row) == [("fast", 0.017), ("tt", 0.0075)]
+    assert datasheet.from_runs(tmp_path, mismatch) == [("slow_hot sample 1", 4.9)]
+    line = datasheet.characteristics([row], {}, {"eletia:spec:settling"}, spec_folder=tmp_path)[3]
+    assert "0.0075" in line and "0.017" in line and "no value at a corner, pending" in line
+    line = datasheet.characteristics([mismatch], {}, set(), spec_folder=tmp_path)[3]
+    assert "2 samples at slow_hot" in line and "no value in a run" in line

@@ -46,74 +46,71 @@ columns in a common-centroid order, with dummies at both ends (976 um by
 ## Results
 
 The table gives every row of the specification and the project's own rows,
-from the `make test` run of `.ci/run` on a clean clone of commit cf6cfb9
-(`signoff run signoff/eletia.toml`), at the four locked corners: tt (3.3 V,
+with the smallest, typical (tt) and largest figure over the four locked
+corners, or over a row's mismatch samples. It is written by
+`eletia/datasheet.py` (`make datasheet`) from the `make test` run of `.ci/run` on a clean clone of commit 9f436eb (`signoff run signoff/eletia.toml`), and the datasheet,
+`doc/datasheet.rst`, section 4, holds the same table with the noise breakdown
+and the model's parameters from the same run. The corners are tt (3.3 V,
 27 C), slow (ss, 3.0 V, -40 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs)
-and fast (ff, 3.6 V, 85 C, bcs). Every row runs with the MEPR extracted from
-its layout and the other four blocks as schematic netlists with estimated wire
-loads. signoff's own table labels every row "on the schematic", because four
-of the five blocks are schematics; its notes and the runs' netlists show the
-extracted MEPR. Rows at 0 and 1 uA, or at three temperatures, give the range
-of their figures. No figure comes from the model, which is not built. The
-same rows on the schematic MEPR, and the figures that moved by more than 5 %
-on the drawn one, are in the MEPR characterisation, section 5.
+and fast (ff, 3.6 V, 85 C, bcs). Every figure comes from ngspice with the MEPR
+extracted from its layout and the other four blocks as schematic netlists
+with estimated wire loads, except `model_noise`, which compares the model of
+`eletia/model.py` with that netlist. signoff's own table labels every row "on
+the schematic", because four of the five blocks are schematics; its notes and
+the runs' netlists show the extracted MEPR.
 
-| Row | Limit | tt | slow | slow_hot | fast | Status |
-|---|---|---|---|---|---|---|
-| zt_100k, transimpedance at 100 kHz, 0 and 1 uA | 0.8 to 1.2 MOhm | 1.00 to 1.01 | 1.09 to 1.11 | 1.11 to 1.12 | 0.912 to 0.920 | met |
-| f_high, upper -3 dB, 0 and 1 uA | at least 1 MHz | 1.55 to 1.59 | 1.36 to 1.40 | 1.28 to 1.30 | 1.76 to 1.79 | met |
-| f_low, lower cutoff at 1 uA | 0.8 to 3.2 kHz | 1.68 | 1.39 | 1.29 | 1.94 | met |
-| f_low_mismatch, 20 samples at tt | 0.8 to 3.2 kHz | 1.52 to 1.78 | | | | met |
-| peaking, 0 and 1 uA | at most 1 dB | 0.054 | 0.092 | 0.091 | 0.029 | met |
-| noise_100k, at 1 uA | at most 300 fA/rtHz | 233 | 210 | 239 | 253 | met |
-| noise_100k_typical (stretch) | at most 180 fA/rtHz | 233 | | | | missed by 53, printed only |
-| settling, 0 to 1 uA step, error from 5 ms | at most 10 mV | 0.0075 | 0.0046 | no value | 0.017 | open: at slow_hot `vint` is 78 mV from `vmid` at 5 ms |
-| dc_range (stretch), 2 uA at 3.0 V | 0.8 to 1.2 MOhm | no value | no value | no value | no value | missed, not planned for |
-| pulse_typical, 100 nA for 5 us | 0.8 to 1.2 | 0.957 | | | | met |
-| pulse | 0.8 to 1.2 | 0.957 | 1.05 | 1.08 | 0.864 | met |
-| pm_integrator | at least 45 deg | 68.1 | 68.4 | 67.3 | 65.0 | met |
-| pm_differentiator | at least 45 deg | 98.6 | 107 | 97.4 | 91.2 | met |
-| pm_servo (inverter and integrator) | at least 45 deg | 84.8 | 85.3 | 85.3 | 84.4 | met |
-| startup, 10 us ramp | at most 100 us | 70.6 | 84.3 | 80.7 | 58.0 | met |
-| power, tuning current included | at most 5 mW | 2.10 | | | | met |
-| model_noise | at most 20 % | | | | | open, model not built |
-| settling_fall, 1 to 0 uA step (own) | at most 10 mV | 0.0000059 | 0.000016 | 0.00045 | 0.000043 | met |
-| startup_slow_ramp, 10 ms ramp (own) | at most 100 us | 0 | 0 | 0 | 0 | met |
-| startup_high_supply, 10 us ramp to 3.6 V (own) | at most 100 us | 78.3 | 83.3 | 84.1 | 58.0 | met |
-| swing_distortion, 100 nA peak at 20 kHz (own) | at most 1 % | 0.067 | 0.068 | 0.035 | 0.086 | met |
-| mepr_chord at 1 uA, -40 to 85 C (own) | at most 1.0 V | 0.421 to 0.546 | 0.452 to 0.573 | 0.452 to 0.573 | 0.386 to 0.514 | met |
-| startup_loop, whole TIA after a 10 us ramp (own) | at most 3000 us | 1208 | 947 | 1769 | 1492 | met |
-| supply_rejection, `out` per volt of `vdd` at 100 kHz (own) | at most -40 dB | -61.4 | -62.5 | -56.0 | -60.3 | met |
-| recovery, 0 to 1 uA step (own) | at most 5 ms | 3.43 | 2.95 | no value | 4.29 | open: not back by 5 ms at slow_hot |
-| recovery_fall, 1 to 0 uA step (own) | at most 5 ms | 1.71 | 1.22 | 3.19 | 2.78 | met |
-| offset_mismatch, `in` against `vin`, 20 samples (own) | -1 to 1 mV | | | | -0.117 to 0.620 | met |
-| recovery_mismatch, 8 samples (own) | at most 5 ms | | | no value | | open: `vint` 70 to 104 mV from `vmid` at 5 ms |
-| mepr_chord_mismatch, 20 samples (own) | at most 1.0 V | | | 0.551 to 0.599 | | met |
+| Row | Corners | Min | Typ (tt) | Max | Limit | Unit | State (source) |
+|---|---|---|---|---|---|---|---|
+| zt_100k | tt, slow, slow_hot, fast | 0.912 | 1.01 / 1.00 | 1.12 | 0.8 to 1.2 | MOhm | met (schematic, MEPR extracted) |
+| f_high | tt, slow, slow_hot, fast | 1.28 | 1.55 / 1.59 | 1.79 | >= 1 | MHz | met (schematic, MEPR extracted) |
+| f_low | tt, slow, slow_hot, fast | 1.29 | 1.68 | 1.94 | 0.8 to 3.2 | kHz | met (schematic, MEPR extracted) |
+| f_low_mismatch | 20 samples at tt | 1.52 |  | 1.78 | 0.8 to 3.2 | kHz | met (schematic, MEPR extracted) |
+| peaking | tt, slow, slow_hot, fast | 0.0263 | 0.0542 / 0.0402 | 0.0921 | <= 1 | dB | met (schematic, MEPR extracted) |
+| noise_100k | tt, slow, slow_hot, fast | 210 | 233 | 253 | <= 300 | fA/rtHz | met (schematic, MEPR extracted) |
+| noise_100k_typical | tt | 233 | 233 | 233 | <= 180 | fA/rtHz | missed, stretch (schematic, MEPR extracted) |
+| settling | tt, slow, slow_hot, fast | 0.00464 | 0.00749 | 0.0175 | <= 10 | mV | no value at a corner, pending (schematic, MEPR extracted, from the runs' post output) |
+| dc_range | tt, slow, slow_hot, fast |  |  |  | 0.8 to 1.2 | MOhm | no value, stretch |
+| pulse_typical | tt | 0.957 | 0.957 | 0.957 | 0.8 to 1.2 |  | met (schematic, MEPR extracted) |
+| pulse | tt, slow, slow_hot, fast | 0.864 | 0.957 | 1.08 | 0.8 to 1.2 |  | met (schematic, MEPR extracted) |
+| pm_integrator | tt, slow, slow_hot, fast | 65.0 | 68.1 | 68.4 | >= 45 | deg | met (schematic, MEPR extracted) |
+| pm_differentiator | tt, slow, slow_hot, fast | 91.2 | 98.6 | 107 | >= 45 | deg | met (schematic, MEPR extracted) |
+| pm_servo | tt, slow, slow_hot, fast | 84.4 | 84.8 | 85.3 | >= 45 | deg | met (schematic, MEPR extracted) |
+| startup | tt, slow, slow_hot, fast | 58.0 | 70.6 | 84.3 | <= 100 | us | met (schematic, MEPR extracted) |
+| power | tt | 2.10 | 2.10 | 2.10 | <= 5 | mW | met (schematic, MEPR extracted) |
+| model_noise | tt, slow, slow_hot, fast | 3.19 | 6.29 | 7.19 | <= 20 | % | met (model against schematic, MEPR extracted) |
+| settling_fall | tt, slow, slow_hot, fast | 5.90e-06 | 5.90e-06 | 0.000454 | <= 10 | mV | met (schematic, MEPR extracted) |
+| startup_slow_ramp | tt, slow, slow_hot, fast | 0 | 0 | 0 | <= 100 | us | met (schematic, MEPR extracted) |
+| startup_high_supply | tt, slow, slow_hot, fast | 58.0 | 78.3 | 84.1 | <= 100 | us | met (schematic, MEPR extracted) |
+| swing_distortion | tt, slow, slow_hot, fast | 0.0354 | 0.0669 | 0.0863 | <= 1 | % | met (schematic, MEPR extracted) |
+| mepr_chord | tt, slow, slow_hot, fast | 0.386 | 0.421 / 0.481 / 0.546 | 0.573 | <= 1 | V | met (schematic, MEPR extracted) |
+| startup_loop | tt, slow, slow_hot, fast | 947 | 1208 | 1769 | <= 3000 | us | met (schematic, MEPR extracted) |
+| supply_rejection | tt, slow, slow_hot, fast | -62.5 | -61.4 | -56.0 | <= -40 | dB | met (schematic, MEPR extracted) |
+| recovery | tt, slow, slow_hot, fast | 2.95 | 3.43 | 4.29 | <= 5 | ms | no value at a corner, pending (schematic, MEPR extracted, from the runs' post output) |
+| recovery_fall | tt, slow, slow_hot, fast | 1.22 | 1.71 | 3.19 | <= 5 | ms | met (schematic, MEPR extracted) |
+| offset_mismatch | 20 samples at fast | -0.117 |  | 0.620 | -1 to 1 | mV | met (schematic, MEPR extracted) |
+| recovery_mismatch | 8 samples at slow_hot |  |  |  | <= 5 | ms | no value, pending |
+| mepr_chord_mismatch | 20 samples at slow_hot | 0.551 |  | 0.599 | <= 1 | V | met (schematic, MEPR extracted) |
 
-The drawn MEPR passes its own configuration, `signoff/mepr.toml`, with
-SIGNOFF PASS in the same run: no DRC error in the kit's deck, an LVS match,
-the chord row at every corner and the planted layout fault caught.
+The model meets `model_noise` at every corner (6.3, 6.1, 3.2 and 7.2 % at tt, slow, slow_hot and fast, in the same run; the noise breakdown by source is in the datasheet, section 6). The drawn MEPR
+passes its own configuration, `signoff/mepr.toml`, with SIGNOFF PASS in the
+same run: no DRC error in the kit's deck, an LVS match, the chord row at every
+corner and the planted layout fault caught. The two planted circuit faults of
+`signoff/eletia.toml`, Ci at half its length and the differentiator's Miller
+capacitor at a tenth of its area, are both caught (Zt of 1.83 to 2.27 MOhm, and a phase margin of 32.3 to 36.9 degrees, at every corner).
 
 The settling row and the two recovery rows miss at slow_hot on the drawn
 MEPR. Each gate node of the drawn MEPR has about 13 fF to `vss`, so a step of
 the chain pulls every gate drive down by a few millivolts, and the 150 pA leg
 needs about a millisecond to restore it. `vint` then reaches the 50 mV test of
-a recovered loop only after 5 ms. Three attempts to mend it are recorded in
-the failure notes, section 3.4, and the rows stand in `signoff/pending`. The
-schematic MEPR meets them, with `vint` 28.6 mV from `vmid` at 5 ms and the loop back 4.08 ms after the step at slow_hot (`signoff sim signoff/eletia.toml settle --schematic`, run `build/run_sch`).
+a recovered loop only after 5 ms. Three attempts on the layout and a fourth on
+the netlist are recorded in the failure notes, section 3.4, and the rows stand
+in `signoff/pending`. The schematic MEPR meets them, with `vint` 28.6 mV from
+`vmid` at 5 ms and the loop back 4.08 ms after the step at slow_hot (`signoff
+sim signoff/eletia.toml settle --schematic`, run `build/run_sch`).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The main
-configuration ends with SIGNOFF OPEN: the settling and recovery rows at
-slow_hot, the model, the planted circuit fault that moves a model figure and
-the datasheet are still open, and stand in `signoff/pending`, which CI prints.
-
-The faults check of the main configuration plants a schematic slip in a copy
-of the project and remakes its netlists. In `tests/faults/diff_miller_cap_length.patch`
-the length of the differentiator opamp's Miller capacitor CC is entered as
-2.2 um in place of 22 um. The row pm_differentiator catches it, because the
-phase margin drops below 45 degrees at every corner (32.3 to 36.9 degrees,
-against 91.2 to 107 degrees on the clean design, from `signoff sim` of
-stab_differentiator at the four corners).
+configuration ends with SIGNOFF OPEN, because the settling and recovery rows
+at slow_hot stand in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -147,8 +144,24 @@ one-off runs of the corner crossings document did:
 signoff sim benches/crossings.toml stab_servo --corner fast_hot_low
 ```
 
-Run the tests, the measurement code's unit tests and `signoff run` on every
-configuration in `signoff/`:
+Run the model bench at the four corners and the noise bench at 0, 0.3 and
+1 uA, and write the model's records in `doc/`, `noise_current` (noise against
+DC current, model beside `.noise`) and `dynamic_range` (the integrator's
+swing-limited dynamic range), each as CSV and PNG:
+
+```
+make records
+```
+
+Write the datasheet's tables from the sign-off run that `make test` leaves in
+`build/signoff`:
+
+```
+make datasheet RUN="make test at <commit>"
+```
+
+Run the tests, the measurement code's and the model's unit tests and `signoff
+run` on every configuration in `signoff/`:
 
 ```
 make test
@@ -178,7 +191,7 @@ come with the machine image, and `.ci/run` stops if one is missing.
 | `xschem/` | One schematic per block with its symbol, and the `xschemrc` |
 | `benches/` | One ngspice deck per bench, with the shared photodiode fixture and nodesets, and `crossings.toml`, the corner crossings for one-off runs |
 | `layout/` | Magic script of the common-centroid MEPR, and the script of its picture |
-| `eletia/` | Measurement code: spot noise, band edges, peaking, phase margin, pulse, settling, start-up |
+| `eletia/` | Measurement code (spot noise, band edges, peaking, phase margin, pulse, settling, start-up), the model (`model.py`), its command bench (`characterise.py`), its records and the datasheet tables |
 | `tests/` | pytest tests with known answers, the run folders they read in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The configurations of the TIA and of the drawn MEPR, the copies of the locked limits, and the pending list |
-| `doc/` | Design review, failure notes, corner crossings, MEPR characterisation, layout picture, and the datasheet plots with their script |
+| `doc/` | Datasheet with its generated tables and plots, model records, design review, failure notes, corner crossings, MEPR characterisation, layout picture |

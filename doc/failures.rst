@@ -408,11 +408,16 @@ Leg units per element    ``vint`` from ``vmid`` at    Recovery (ms)
 2                        43.8                         4.85
 3                        31.9                         4.54
 4                        27.5                         4.38
+6                        24.9                         4.25
 =======================  ===========================  ==============
 
 With four units, the eight mismatch samples of ``recovery_mismatch`` (sample
 run folders of ``build/sim_leg_mm``, netlists edited the same way) recovered
-in 4.20 to 4.93 ms with ``vint`` 22.6 to 46.9 mV from ``vmid`` at 5 ms. The
+in 4.20 to 4.93 ms with ``vint`` 22.6 to 46.9 mV from ``vmid`` at 5 ms, and
+the slowest of them (sample 4) in 4.82 ms with six units (``build/exp6_s4``).
+That sample's ``vint`` ends 33.5 mV from ``vmid`` at 7 ms, against 23.2 mV
+for the nominal run, so its mismatch uses two thirds of the 50 mV test before
+any tail is left. The
 MEPR's chord at 1 uA moved from 0.509 to 0.503 V and its noise at 100 kHz rose
 from 193 to 201 fA/rtHz (``mepr_alone`` at slow_hot and 27 C, ``build/exp_ma``).
 The waveforms show where the rest of the time goes: ``vint`` stays at its

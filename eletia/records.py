@@ -72,6 +72,14 @@ def transistor_noise(folder, corner, current):
     raise MeasureError(f"{folder}: no noise run at {corner} with {current:g} A")
 
 
+def _figure():
+    """A 640 by 400 pixel figure, drawn without a display."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+
+
 def _header(handle, lines):
     for line in lines:
         handle.write(f"# {line}\n")
@@ -106,11 +114,7 @@ def noise_current(model_folder, noise_folder, out):
         writer.writerow(["corner", "source", "idc_ua", "noise_fa_rthz", "against_limit"])
         writer.writerows(rows)
 
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = _figure()
     for index, (corner, (blocks, _)) in enumerate(runs.items()):
         colour = f"C{index}"
         curve = [model.at(blocks, model.input_noise(blocks, current), REFERENCE_HZ) * 1e15 for current in CURRENTS]
@@ -155,11 +159,7 @@ def dynamic_range(model_folder, out):
         writer.writerow(["corner", "frequency_hz", "range_db", "swing_v", "noise_rms_pa"])
         writer.writerows(rows)
 
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = _figure()
     for corner, curve in curves.items():
         axes.semilogx(FREQUENCIES, curve, label=corner)
     axes.set_xlabel("frequency (Hz)")

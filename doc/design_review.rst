@@ -212,8 +212,12 @@ The table lists every finding by its key.
        and the gate riser over the n-well, which gained a few millivolts. A
        recovery diode pair across Ra made the servo oscillate. Legs twice as
        wide settled in time but raised f_low to 3.52 kHz at slow and the
-       noise to 275 fA/rtHz. The three attempts and the analysis are in the
-       failure notes, section 3.4.
+       noise to 275 fA/rtHz. Up to six parallel 1 um leg units, tried on the
+       extracted netlist only, brought the nominal run back in 4.25 ms but
+       left the slowest mismatch sample 0.07 ms inside the limit with four
+       units, because ``vint`` spends 3.2 ms at its clamp while the servo
+       slews. The attempts and the analysis are in the failure notes,
+       section 3.4.
      - Rows ``settling``, ``recovery`` and ``recovery_mismatch`` stay open at
        slow_hot on the extracted MEPR and stand in the pending list.
        ``vint`` is 78.0 mV from ``vmid`` at 5 ms there, against 28.6 mV on

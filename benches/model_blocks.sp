@@ -4,8 +4,9 @@
 * -----------------------------------------------------------------------------
 * Run by eletia.characterise in a signoff run folder, which holds the corner's
 * header and cells. The script writes the other two files from the top level
-* and the fixture: the top level's passives on vint and in (Ci, wire loads)
-* and the photodiode on node in.
+* and the fixture: the top level's passives on vint, in, out and outdc (Ci and
+* the wire loads) and the photodiode on node in. A node that a block run does
+* not use is tied to ground there.
 .include header.spice
 .include cells.spice
 .include tia_passives.spice
@@ -30,12 +31,12 @@ Evmid   vmid   0      vmidref 0  1
 * Follower a takes the reference's vin, follower b a noiseless copy.
 Vsa     pa     vref   dc 0 ac 1
 Xotaa   vdd 0 pa oa oa nb_ota ota_int
-Xpassa  oa vin 0 tia_passives
+Xpassa  oa vin 0 0 0 tia_passives
 Xloada  vdd 0 oa vmid la nb_diff diff_amp
 Cla     la     0      5p
 Vsb     pb     vin    dc 0 ac 0
 Xotab   vdd 0 pb ob ob nb_ota ota_int
-Xpassb  ob vin 0 tia_passives
+Xpassb  ob vin 0 0 0 tia_passives
 Xloadb  vdd 0 ob vmid lb nb_diff diff_amp
 Clb     lb     0      5p
 
@@ -55,11 +56,13 @@ Clx     ox     0      5p
 * Differentiator opamp as a follower
 * -----------------------------------------------------------------------------
 * inp takes the reference's vmid, which sees the same noise gain as the
-* opamp's own noise. The load is Rd and Cf to the virtual ground and Cout.
+* opamp's own noise. The load is Rd and Cf to the virtual ground, Cout and the
+* wire load on out.
 Vsd     pd     vmidref dc 0 ac 1
 Xdop    vdd 0 pd od od nb_diff diff_amp_opamp
 Xdfb    vmid vmid od 0 diff_amp_feedback
 Cld     od     0      5p
+Xpassd  0 0 od 0 0 tia_passives
 
 * -----------------------------------------------------------------------------
 * Differentiator input and feedback networks
@@ -77,10 +80,10 @@ Vfo2    fo2    vmid   dc 0 ac 0
 * Ci, the wire load on in, and the photodiode
 * -----------------------------------------------------------------------------
 Vci     ci     vmid   dc 0 ac 0
-Xpassc  ci cin 0 tia_passives
+Xpassc  ci cin 0 0 0 tia_passives
 Vcin    cin    vin    dc 0
 Vcw     cwv    vmid   dc 0
-Xpassw  cwv cw 0 tia_passives
+Xpassw  cwv cw 0 0 0 tia_passives
 Vcw2    cw     vin    dc 0 ac 0
 Vpd     in     vin    dc 0 ac 0
 
@@ -113,6 +116,7 @@ Rsf     so     sof    1meg
 Csf     sof    0      1u
 Xservo  vdd 0 si vmidref so nb_servo ty servo_filter
 Cls     so     0      2p
+Xpasss  0 0 0 so 0 tia_passives
 
 .option method=gear reltol=1e-4
 .control

@@ -58,17 +58,17 @@ def _nodes_and_model(line):
 
 
 def top_level_passives(tia_lines):
-    """The top level's own devices on vint, in and vss, as subcircuit tia_passives."""
+    """The top level's own devices among vint, in, out, outdc and vss, as subcircuit tia_passives."""
     body = []
     for line in tia_lines[1:-1]:
         if not line.strip() or line.startswith(("*", "+")):
             continue
         nodes, _ = _nodes_and_model(line)
-        if nodes and set(nodes) <= {"vint", "in", "vss"}:
+        if nodes and set(nodes) <= {"vint", "in", "out", "outdc", "vss"}:
             body.append(line)
     if not any("vint" in _nodes_and_model(line)[0] and "in" in _nodes_and_model(line)[0] for line in body):
         raise MeasureError("top level: no device between vint and in")
-    return [".subckt tia_passives vint in vss", *body, ".ends"]
+    return [".subckt tia_passives vint in out outdc vss", *body, ".ends"]
 
 
 def photodiode(fixture_text):

@@ -177,10 +177,10 @@ XCWout out vss cparasitic C=50f
 .ends"""
 
 
-def test_top_level_passives_keep_ci_and_the_input_wire_only():
+def test_top_level_passives_keep_ci_and_the_wire_loads_but_no_block():
     lines = characterise.top_level_passives(characterise.subcircuit(TOP, "tia"))
-    assert lines[0] == ".subckt tia_passives vint in vss"
-    assert [line.split()[0] for line in lines[1:-1]] == ["XCi", "XCWin"]
+    assert lines[0] == ".subckt tia_passives vint in out outdc vss"
+    assert [line.split()[0] for line in lines[1:-1]] == ["XCi", "XCWin", "XCWout"]
     with pytest.raises(MeasureError):
         characterise.top_level_passives(characterise.subcircuit(TOP.replace("XCi vint in", "XCi vint out"), "tia"))
 

@@ -131,8 +131,11 @@ figure from ``.noise`` on the whole TIA and the model's error, from the
 Input noise at 100 kHz against DC current is shown below, from the model
 (lines) and from ``.noise`` on the transistors at 0, 0.3 and 1 uA (dots). The
 figures are in ``noise_current.csv`` beside this document, from ``make
-records`` at commit d1d7987, whose circuits and benches are those of the
-sign-off run. The model reads 3 to 8 % above the transistors over the whole
+records`` at commit d1d7987. Its circuits are those of the sign-off run. Its
+model deck did not yet load the servo and the differentiator opamp with the
+top level's 50 fF wire loads on ``outdc`` and ``out``, which left the model's
+noise at tt unchanged to 0.01 fA/rtHz (``signoff sim signoff/eletia.toml model
+--corner tt``, run ``build/sim_model_wire``). The model reads 3 to 8 % above the transistors over the whole
 range, and every corner meets the noise limit at 1 uA.
 
 .. image:: noise_current.png

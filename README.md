@@ -48,7 +48,7 @@ columns in a common-centroid order, with dummies at both ends (976 um by
 The table gives every row of the specification and the project's own rows,
 with the smallest, typical (tt) and largest figure over the four locked
 corners, or over a row's mismatch samples. It is written by
-`eletia/datasheet.py` (`make datasheet`) from the `make test` run of `.ci/run` on a clean clone of commit 9f436eb (`signoff run signoff/eletia.toml`), and the datasheet,
+`eletia/datasheet.py` (`make datasheet`) from the `make test` run of `.ci/run` on a clean clone of commit 0baed49 (`signoff run signoff/eletia.toml`), and the datasheet,
 `doc/datasheet.rst`, section 4, holds the same table with the noise breakdown
 and the model's parameters from the same run. The corners are tt (3.3 V,
 27 C), slow (ss, 3.0 V, -40 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs)

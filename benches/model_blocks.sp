@@ -109,12 +109,13 @@ Xmy     vdd 0 ay by ty mepr
 * -----------------------------------------------------------------------------
 * Open loop, with a slow servo on in that holds outdc near the chord at
 * 1 uA. ref takes the reference's vmid, and itune is the MEPR's tuning line
-* as in the top level.
+* as in the top level. The slew path senses vin against itself, so it stays in
+* its dead zone as it does while ota_int is linear.
 Vss     si     sib    dc 0 ac 0
 Bs      sib    0      v = v(vmid) - 0.01 * (v(sof) - v(vin) - 0.5)
 Rsf     so     sof    1meg
 Csf     sof    0      1u
-Xservo  vdd 0 si vmidref so nb_servo ty servo_filter
+Xservo  vdd 0 si vmidref so nb_servo ty vin vin servo_filter
 Cls     so     0      2p
 Xpasss  0 0 0 so 0 tia_passives
 

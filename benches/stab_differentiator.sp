@@ -23,7 +23,7 @@ Xdopamp vdd 0 vmid sum a nb_diff diff_amp_opamp
 Vprobe  out    a      dc 0 ac 0
 Iprobe  0      a      dc 0 ac 0
 Xdnet   vint sum out 0 diff_amp_feedback
-Xservo  vdd 0 vint vmid outdc nb_servo itune servo_filter
+Xservo  vdd 0 vint vmid outdc nb_servo itune in vin servo_filter
 Xmepr   vdd 0 in outdc itune mepr
 Cout    out    0      5p
 Coutdc  outdc  0      2p

@@ -21,7 +21,7 @@ Vprobe  vint   a      dc 0 ac 0
 Iprobe  0      a      dc 0 ac 0
 XCi     vint in cap_cmim w=31.6u l=31.6u m=1
 Xdiff   vdd 0 vint vmid out nb_diff diff_amp
-Xservo  vdd 0 vint vmid outdc nb_servo itune servo_filter
+Xservo  vdd 0 vint vmid outdc nb_servo itune in vin servo_filter
 Xmepr   vdd 0 in outdc itune mepr
 Cout    out    0      5p
 Coutdc  outdc  0      2p

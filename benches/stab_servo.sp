@@ -21,11 +21,13 @@ Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo bias
 Xota    vdd 0 vin in vint nb_ota ota_int
 XCi     vint in cap_cmim w=31.6u l=31.6u m=1
 Xdiff   vdd 0 vint vmid out nb_diff diff_amp
-Xsnet   0 vint n1 u x outdc itune servo_network
+Xsnet   vdd 0 vint n1 u x outdc itune servo_network
 Xsinv   vdd 0 vmid n1 ua nb_servo servo_opamp
 Vprobe_inv u ua dc 0 ac 0
 Iprobe_inv 0 ua dc 0 ac 0
 Xsint   vdd 0 vmid x oa nb_servo servo_ota
+Xslew   vdd 0 in vin x nb_servo servo_slew
+Xclamp  vdd 0 outdc x nb_servo servo_clamp
 Vprobe_int outdc oa dc 0 ac 0
 Iprobe_int 0 oa dc 0 ac 0
 Xmepr   vdd 0 in outdc itune mepr

@@ -42,9 +42,9 @@ def _parameter(folder, name):
     return float(column(table, name, path)[0])
 
 
-def operating_point(folder):
+def operating_point(folder, name="op.data"):
     """Checks the operating point that the deck saved; returns the figures to print."""
-    table, path = _table(folder, "op.data", rows=1)
+    table, path = _table(folder, name, rows=1)
     values = {name: float(column(table, name, path)[0]) for name in ("in", "vin", "vint", "vmid")}
     in_error = values["in"] - values["vin"]
     vint_error = values["vint"] - values["vmid"]
@@ -85,8 +85,26 @@ def noise(folder):
 
 
 def stability(folder):
-    """Phase margin of every loop the deck saved as loop_NAME.data; pm is the smallest."""
-    figures = operating_point(folder)
+    """Phase margin of every loop the deck saved as loop_NAME.data; pm is the smallest.
+
+    A deck that measures its loop at several operating points saves each as
+    op_NAME.data beside loop_NAME.data, and every one of them is checked. The
+    slew path bench also saves the path's full current and dead zone.
+    """
+    shared = Path(folder, "op.data")
+    if shared.is_file():
+        figures = operating_point(folder)
+    else:
+        ops = sorted(Path(folder).glob("op_*.data"))
+        if not ops:
+            raise MeasureError(f"{folder}: neither op.data nor op_*.data")
+        figures = {}
+        for path in ops:
+            for key, value in operating_point(folder, path.name).items():
+                figures[f"{key}_{path.stem[len('op_'):]}"] = value
+    if Path(folder, "path.data").is_file():
+        table, path = _table(folder, "path.data", rows=1)
+        figures |= {name: float(column(table, name, path)[0]) for name in ("full_na", "dead_zone_mv")}
     paths = sorted(Path(folder).glob("loop_*.data"))
     if not paths:
         raise MeasureError(f"{folder}: no loop_*.data file")

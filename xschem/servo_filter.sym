@@ -7,30 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -50 60 -50 {}
-L 4 60 -50 60 50 {}
-L 4 60 50 -60 50 {}
-L 4 -60 50 -60 -50 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=vdd dir=inout}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=vss dir=inout}
-B 5 -82.5 7.5 -77.5 12.5 {name=in dir=in}
-B 5 -82.5 27.5 -77.5 32.5 {name=ref dir=in}
-B 5 77.5 -32.5 82.5 -27.5 {name=out dir=out}
-B 5 77.5 -12.5 82.5 -7.5 {name=nbias dir=in}
-B 5 77.5 7.5 82.5 12.5 {name=itune dir=inout}
-L 4 -80 -30 -60 -30 {}
-T {vdd} -55 -36 0 0 0.2 0.2 {}
-L 4 -80 -10 -60 -10 {}
-T {vss} -55 -16 0 0 0.2 0.2 {}
-L 4 -80 10 -60 10 {}
-T {in} -55 4 0 0 0.2 0.2 {}
-L 4 -80 30 -60 30 {}
-T {ref} -55 24 0 0 0.2 0.2 {}
-L 4 60 -30 80 -30 {}
-T {out} 55 -36 0 1 0.2 0.2 {}
-L 4 60 -10 80 -10 {}
-T {nbias} 55 -16 0 1 0.2 0.2 {}
-L 4 60 10 80 10 {}
-T {itune} 55 4 0 1 0.2 0.2 {}
-T {@symname} -55 -75 0 0 0.25 0.25 {}
-T {@name} -55 55 0 0 0.2 0.2 {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vss dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=ref dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=out dir=out}
+B 5 77.5 -42.5 82.5 -37.5 {name=nbias dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=itune dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=sense dir=in}
+B 5 77.5 17.5 82.5 22.5 {name=vin dir=in}
+L 4 -80 -40 -60 -40 {}
+T {vdd} -55 -46 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+T {vss} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+T {in} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+T {ref} -55 14 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+T {out} -55 34 0 0 0.2 0.2 {}
+L 4 60 -40 80 -40 {}
+T {nbias} 55 -46 0 1 0.2 0.2 {}
+L 4 60 -20 80 -20 {}
+T {itune} 55 -26 0 1 0.2 0.2 {}
+L 4 60 0 80 0 {}
+T {sense} 55 -6 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+T {vin} 55 14 0 1 0.2 0.2 {}
+T {@symname} -55 -85 0 0 0.25 0.25 {}
+T {@name} -55 65 0 0 0.2 0.2 {}

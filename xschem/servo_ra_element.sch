@@ -11,7 +11,7 @@ C {devices/iopin.sym} -440 -240 0 0 {name=p3 lab=hi}
 C {devices/iopin.sym} -440 -210 0 0 {name=p4 lab=tap}
 C {devices/iopin.sym} -440 -180 0 0 {name=p5 lab=itune}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -240 0 0 {name=Ma
-l=80u
+l=40u
 w=1u
 ng=1
 m=1
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 60 -210 0 1 {name=l1 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 20 -240 0 0 {name=l2 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 60 -270 0 1 {name=l3 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 60 -240 0 1 {name=l4 sig_type=std_logic lab=tap}
-T {Ra element, 130 MOhm at tt, so Ra is 0.52 GOhm and fz stays well below fm} 90 -300 0 0 0.2 0.2 {}
+T {Ra element, 65 MOhm at tt, eight in series give 0.52 GOhm} 90 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -240 0 0 {name=Mb
 l=50u
 w=4u

@@ -43,13 +43,15 @@ C {devices/lab_pin.sym} 1560 -260 0 1 {name=l19 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1560 -240 0 1 {name=l20 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1560 -220 0 1 {name=l21 sig_type=std_logic lab=nb_diff}
 C {servo_filter.sym} 40 20 0 0 {name=xservo}
-C {devices/lab_pin.sym} -40 -10 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -40 10 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -40 30 0 0 {name=l24 sig_type=std_logic lab=vint}
-C {devices/lab_pin.sym} -40 50 0 0 {name=l25 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 120 -10 0 1 {name=l26 sig_type=std_logic lab=outdc}
-C {devices/lab_pin.sym} 120 10 0 1 {name=l27 sig_type=std_logic lab=nb_servo}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l28 sig_type=std_logic lab=itune}
+C {devices/lab_pin.sym} -40 -20 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -40 0 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -40 20 0 0 {name=l24 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} -40 40 0 0 {name=l25 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} -40 60 0 0 {name=l26 sig_type=std_logic lab=outdc}
+C {devices/lab_pin.sym} 120 -20 0 1 {name=l27 sig_type=std_logic lab=nb_servo}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l28 sig_type=std_logic lab=itune}
+C {devices/lab_pin.sym} 120 20 0 1 {name=l100 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 120 40 0 1 {name=l101 sig_type=std_logic lab=vin}
 C {mepr.sym} 520 20 0 0 {name=xmepr}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 20 0 0 {name=l30 sig_type=std_logic lab=vss}

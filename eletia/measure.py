@@ -9,6 +9,8 @@ a default value in place of a figure.
 """
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq, minimize_scalar
 
 
 class MeasureError(ValueError):
@@ -83,25 +85,57 @@ def spot_noise(frequency, density, at):
     return log_interpolate(frequency, density, at)
 
 
-def _crossing(f, level, start, step):
-    """First frequency from index start, walking by step, where level falls below 0 dB."""
+def _decibels(frequency, magnitude, name):
+    """ln f, the level in dB and a cubic spline of the level on ln f."""
+    # A cubic spline rather than PCHIP, because PCHIP holds every sampled
+    # maximum flat and would leave the peak on the grid.
+    f, m = _pair(frequency, magnitude, "frequency", name, positive=True)
+    if f[0] <= 0:
+        raise MeasureError("frequency: must be positive")
+    x, level = np.log(f), 20 * np.log10(m)
+    return f, x, level, CubicSpline(x, level)
+
+
+def _level_at(f, spline, at):
+    at = _number(at, "frequency asked for")
+    if not f[0] <= at <= f[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the data, {f[0]:g} to {f[-1]:g} Hz")
+    return float(spline(np.log(at)))
+
+
+def _root(spline, level, low, high):
+    """ln f where the spline meets level between two grid points that bracket it."""
+    def error(x):
+        return float(spline(x)) - level
+
+    below, above = error(low), error(high)
+    # A sample that sits on the level can round to the wrong side in the spline.
+    if below * above > 0:
+        return low if abs(below) < abs(above) else high
+    return brentq(error, low, high, xtol=1e-12, rtol=1e-12)
+
+
+def _crossing(x, level, spline, floor, start, step):
+    """First frequency from index start, walking by step, where the level falls below floor.
+
+    The samples only bracket the crossing, which is then found on the spline.
+    """
     index = start
-    while 0 <= index + step < f.size:
-        here, there = level[index], level[index + step]
-        if here >= 0 > there:
-            fraction = here / (here - there)
-            return float(np.exp(np.log(f[index]) + fraction * (np.log(f[index + step]) - np.log(f[index]))))
+    while 0 <= index + step < x.size:
+        if level[index] >= floor > level[index + step]:
+            low, high = sorted((x[index], x[index + step]))
+            return float(np.exp(_root(spline, floor, low, high)))
         index += step
     return None
 
 
 def cutoffs(frequency, magnitude, reference):
     """Lower and upper -3 dB frequencies relative to the magnitude at the reference frequency."""
-    f, m = _pair(frequency, magnitude, "frequency", "magnitude", positive=True)
-    level = 20 * np.log10(m / log_interpolate(f, m, reference)) + 20 * np.log10(np.sqrt(2))
+    f, x, level, spline = _decibels(frequency, magnitude, "magnitude")
+    floor = _level_at(f, spline, reference) - 20 * np.log10(np.sqrt(2))
     start = int(np.searchsorted(f, reference))
-    lower = _crossing(f, level, min(start, f.size - 1), -1)
-    upper = _crossing(f, level, max(start - 1, 0), 1)
+    lower = _crossing(x, level, spline, floor, min(start, f.size - 1), -1)
+    upper = _crossing(x, level, spline, floor, max(start - 1, 0), 1)
     if lower is None:
         raise MeasureError("no lower -3 dB point in the data")
     if upper is None:
@@ -109,10 +143,41 @@ def cutoffs(frequency, magnitude, reference):
     return lower, upper
 
 
+def _summit(x, level, spline, index):
+    """Largest level of the spline between the neighbours of one sample."""
+    low, high = x[max(index - 1, 0)], x[min(index + 1, x.size - 1)]
+    result = minimize_scalar(lambda at: -float(spline(at)), bounds=(low, high), method="bounded",
+                             options={"xatol": 1e-10})
+    return max(level[index], -float(result.fun))
+
+
 def peaking_db(frequency, magnitude, reference):
-    """Largest magnitude over the whole response against the magnitude at the reference, in dB."""
-    f, m = _pair(frequency, magnitude, "frequency", "magnitude", positive=True)
-    return float(20 * np.log10(np.max(m) / log_interpolate(f, m, reference)))
+    """Largest magnitude over the whole response against the magnitude at the reference, in dB.
+
+    Every sample that is a local maximum is refined on the spline, so two
+    peaks of nearly equal height are compared after interpolation.
+    """
+    f, x, level, spline = _decibels(frequency, magnitude, "magnitude")
+    padded = np.concatenate(([-np.inf], level, [-np.inf]))
+    summits = np.nonzero((padded[1:-1] >= padded[:-2]) & (padded[1:-1] > padded[2:]))[0]
+    summits = set(summits.tolist()) | {int(np.argmax(level))}
+    highest = max(_summit(x, level, spline, index) for index in summits)
+    return float(highest - _level_at(f, spline, reference))
+
+
+def _unity(frequency, real, imaginary):
+    """Complex loop gain, its spline on ln f and ln f of its last unity crossing from above."""
+    f, re = _pair(frequency, real, "frequency", "real part")
+    _, im = _pair(f, imaginary, "frequency", "imaginary part")
+    gain = re + 1j * im
+    if np.any(np.abs(gain) == 0):
+        raise MeasureError("loop gain: exactly zero somewhere")
+    _, x, level, spline = _decibels(f, np.abs(gain), "loop gain")
+    crossings = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    if not crossings.size:
+        raise MeasureError("loop gain: never crosses unity from above")
+    index = crossings[-1]
+    return gain, x, _root(spline, 0.0, x[index], x[index + 1])
 
 
 def phase_margin(frequency, real, imaginary):
@@ -124,35 +189,16 @@ def phase_margin(frequency, real, imaginary):
     that are broken along with the measured one can add whole turns of phase
     at low frequency, which is why no low-frequency reference is used.
     """
-    f, re = _pair(frequency, real, "frequency", "real part")
-    _, im = _pair(f, imaginary, "frequency", "imaginary part")
-    gain = re + 1j * im
-    magnitude = np.abs(gain)
-    if np.any(magnitude == 0):
-        raise MeasureError("loop gain: exactly zero somewhere")
-    level = 20 * np.log10(magnitude)
-    crossings = [i for i in range(f.size - 1) if level[i] >= 0 > level[i + 1]]
-    if not crossings:
-        raise MeasureError("loop gain: never crosses unity from above")
-    index = crossings[-1]
-    fraction = level[index] / (level[index] - level[index + 1])
-    step = np.angle(gain[index + 1] / gain[index])
-    phase = np.degrees(np.angle(gain[index]) + fraction * step)
+    gain, x, at = _unity(frequency, real, imaginary)
+    phase = np.degrees(float(CubicSpline(x, np.unwrap(np.angle(gain)))(at)))
     phase = -((-phase) % 360.0)
     return float(180 + phase)
 
 
 def unity_frequency(frequency, real, imaginary):
-    """Frequency of the last unity crossing of a loop gain, interpolated on log axes."""
-    f, re = _pair(frequency, real, "frequency", "real part")
-    _, im = _pair(f, imaginary, "frequency", "imaginary part")
-    level = 20 * np.log10(np.abs(re + 1j * im))
-    crossings = [i for i in range(f.size - 1) if level[i] >= 0 > level[i + 1]]
-    if not crossings:
-        raise MeasureError("loop gain: never crosses unity from above")
-    index = crossings[-1]
-    fraction = level[index] / (level[index] - level[index + 1])
-    return float(np.exp(np.log(f[index]) + fraction * (np.log(f[index + 1]) - np.log(f[index]))))
+    """Frequency of the last unity crossing of a loop gain, found on the spline of its level."""
+    _, _, at = _unity(frequency, real, imaginary)
+    return float(np.exp(at))
 
 
 # -----------------------------------------------------------------------------

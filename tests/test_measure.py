@@ -286,6 +286,147 @@ def test_peaking_of_a_transimpedance_in_ohms():
 
 
 # -----------------------------------------------------------------------------
+# Grid independence
+# -----------------------------------------------------------------------------
+# A resonance of quality factor Q is about 1/Q wide in ln f, against a step of
+# 0.23 at 10 points per decade, so the tolerance of every density widens with
+# Q. The spline's largest errors are at 10 points per decade with the answer
+# midway between two points. At 50 points per decade every Q is held to the
+# fine tolerances as well.
+
+DENSITIES  = (10, 20, 50)
+GRID_START = 10.0
+
+TOLERANCES = [            # Q, relative cutoff error, peaking error in dB
+    (0.5,            1e-4,  1e-3),
+    (1 / np.sqrt(2), 1e-3,  0.01),
+    (2.0,            0.03,  0.5),
+    (5.0,            0.1,   2.5),
+]
+FINE_DENSITY   = 50
+FINE_CUTOFF    = 1e-3
+FINE_PEAKING   = 0.02
+
+
+def tolerances(density, cutoff_tolerance, peak_tolerance):
+    if density < FINE_DENSITY:
+        return cutoff_tolerance, peak_tolerance
+    return min(cutoff_tolerance, FINE_CUTOFF), min(peak_tolerance, FINE_PEAKING)
+
+
+def log_grid(density, offset=0.0, decades=7):
+    steps = np.arange(decades * density + 1)
+    return GRID_START * 10 ** ((steps + offset) / density)
+
+
+def grids(*answers):
+    """Grids of every density, plain and moved to put each answer midway between two points."""
+    for density in DENSITIES:
+        yield density, log_grid(density)
+        for answer in answers:
+            position = density * np.log10(answer / GRID_START)
+            frequency = log_grid(density, (position - 0.5) % 1)
+            assert np.min(np.abs(np.log10(frequency / answer))) == pytest.approx(0.5 / density, rel=1e-6)
+            yield density, frequency
+
+
+def resonance(f, centre, q):
+    """Second-order band-pass, unity at its centre frequency."""
+    s = 1j * f / centre
+    return np.abs((s / q) / (s * s + s / q + 1))
+
+
+def resonance_edges(centre, q):
+    half = 1 / (2 * q)
+    return centre * (np.sqrt(1 + half * half) - half), centre * (np.sqrt(1 + half * half) + half)
+
+
+def rc_band_edges(low_corner, high_corner, level):
+    """-3 dB points of highpass(low_corner) * first_order_lowpass(high_corner) below level."""
+    # (1 + a / g)(1 + g / b) = 2 / level^2 with a, b the corners squared and g = f^2
+    a, b = low_corner**2, high_corner**2
+    middle = (b * (2 / level**2 - 1) - a) / 2
+    upper = np.sqrt(middle + np.sqrt(middle * middle - a * b))
+    return np.sqrt(a * b) / upper, upper
+
+
+def test_rc_band_pass_on_every_grid():
+    low_corner, high_corner = 1.234e3, 1.567e6
+    response = lambda f: highpass(f, low_corner) * first_order_lowpass(f, high_corner)
+    level = response(100e3)
+    lower, upper = rc_band_edges(low_corner, high_corner, level)
+    assert response(lower) == pytest.approx(level / np.sqrt(2), rel=1e-12)
+    assert response(upper) == pytest.approx(level / np.sqrt(2), rel=1e-12)
+    centre = np.sqrt(low_corner * high_corner)
+    peak = 20 * np.log10(1 / (1 + low_corner / high_corner) / level)
+    for _, frequency in grids(lower, upper, centre):
+        found = measure.cutoffs(frequency, response(frequency), 100e3)
+        assert found == pytest.approx((lower, upper), rel=1e-4)
+        assert measure.peaking_db(frequency, response(frequency), 100e3) == pytest.approx(peak, abs=1e-4)
+
+
+@pytest.mark.parametrize("q, cutoff_tolerance, peak_tolerance", TOLERANCES)
+def test_second_order_band_pass_on_every_grid(q, cutoff_tolerance, peak_tolerance):
+    centre = 2.345e4
+    lower, upper = resonance_edges(centre, q)
+    assert resonance(lower, centre, q) == pytest.approx(1 / np.sqrt(2), rel=1e-12)
+    assert resonance(upper, centre, q) == pytest.approx(1 / np.sqrt(2), rel=1e-12)
+    for density, frequency in grids(lower, upper, centre):
+        cutoff_error, peak_error = tolerances(density, cutoff_tolerance, peak_tolerance)
+        magnitude = resonance(frequency, centre, q)
+        found = measure.cutoffs(frequency, magnitude, centre)
+        assert found == pytest.approx((lower, upper), rel=cutoff_error)
+        # against the lower edge, the peak stands exactly 3.01 dB higher
+        assert measure.peaking_db(frequency, magnitude, lower) == pytest.approx(
+            20 * np.log10(np.sqrt(2)), abs=peak_error)
+
+
+@pytest.mark.parametrize("q, cutoff_tolerance, peak_tolerance", TOLERANCES)
+def test_second_order_lowpass_on_every_grid(q, cutoff_tolerance, peak_tolerance):
+    corner, low_corner = 1.234e6, 100.0
+    response = lambda f: highpass(f, low_corner) * second_order_lowpass(f, corner, q)
+    level = response(100e3)
+    # a first-order high-pass falls to level / sqrt(2) where f^2 = low_corner^2 level^2 / (2 - level^2)
+    lower = low_corner * level / np.sqrt(2 - level * level)
+    upper = lowpass_edge(corner, q, level)
+    assert response(lower) == pytest.approx(level / np.sqrt(2), rel=1e-6)
+    assert response(upper) == pytest.approx(level / np.sqrt(2), rel=1e-6)
+    summit = (corner * np.sqrt(1 - 1 / (2 * q * q)),) if q > 1 / np.sqrt(2) else ()
+    peak = 20 * np.log10(peak_of_lowpass(q) / second_order_lowpass(100e3, corner, q))
+    for density, frequency in grids(lower, upper, *summit):
+        cutoff_error, peak_error = tolerances(density, cutoff_tolerance, peak_tolerance)
+        found = measure.cutoffs(frequency, response(frequency), 100e3)
+        assert found == pytest.approx((lower, upper), rel=cutoff_error)
+        # without the high-pass, the largest magnitude is the closed-form peak, or dc for Q up to 0.707
+        magnitude = second_order_lowpass(frequency, corner, q)
+        assert measure.peaking_db(frequency, magnitude, 100e3) == pytest.approx(peak, abs=peak_error)
+
+
+@pytest.mark.parametrize("higher", ["low", "high"])
+def test_peaking_refines_every_local_maximum(higher):
+    # Q 2 and 2.04 differ by 0.16 dB at their peaks. The taller one is placed
+    # midway between points of a 20-per-decade grid, so its samples stay
+    # below those of the lower one, and only the spline finds it taller.
+    density, small, large = 20, 2.0, 2.04
+    frequency = log_grid(density)
+    half_step = 10 ** (0.5 / density)
+    if higher == "high":
+        q_low, q_high, low_peak, high_peak = small, large, 1e3, 1e6 * half_step
+    else:
+        q_low, q_high, low_peak, high_peak = large, small, 1e3 * half_step, 1e6
+    low_corner = low_peak * np.sqrt(1 - 1 / (2 * q_low * q_low))
+    high_corner = high_peak / np.sqrt(1 - 1 / (2 * q_high * q_high))
+    response = lambda f: second_order_highpass(f, low_corner, q_low) * second_order_lowpass(f, high_corner, q_high)
+    magnitude = response(frequency)
+    taller_side = frequency > 3e4 if higher == "high" else frequency < 3e4
+    assert magnitude[~taller_side].max() > magnitude[taller_side].max()
+    expected = 20 * np.log10(peak_of_lowpass(large) / response(3e4))
+    smaller = 20 * np.log10(peak_of_lowpass(small) / response(3e4))
+    assert expected - smaller > 0.15
+    assert measure.peaking_db(frequency, magnitude, 3e4) == pytest.approx(expected, abs=0.01)
+
+
+# -----------------------------------------------------------------------------
 # Missing and garbled responses
 # -----------------------------------------------------------------------------
 
@@ -300,8 +441,8 @@ RESPONSE_MEASURES = {
 }
 
 
-def garble(kind):
-    frequency, magnitude = good_response()
+def garble(kind, values=None):
+    frequency, magnitude = good_response() if values is None else (FREQUENCY.copy(), values.copy())
     if kind == "no frequency":
         return None, magnitude
     if kind == "no magnitude":
@@ -396,6 +537,49 @@ def test_phase_margin_without_crossing_fails():
 def test_unity_frequency_of_integrator():
     loop = 1e6 / (1j * FREQUENCY)
     assert measure.unity_frequency(FREQUENCY, loop.real, loop.imag) == pytest.approx(1e6, rel=1e-3)
+
+
+def unity_of_two_pole_loop(dc_gain, first, second):
+    # (1 + g / first^2)(1 + g / second^2) = dc_gain^2 with g = f^2
+    a, b = 1 / first**2, 1 / second**2
+    g = (-(a + b) + np.sqrt((a + b) ** 2 + 4 * a * b * (dc_gain**2 - 1))) / (2 * a * b)
+    return np.sqrt(g)
+
+
+@pytest.mark.parametrize("delay", [0.0, 30e-9])
+@pytest.mark.parametrize("second", [10e6, 3e6])
+def test_loop_on_every_grid(second, delay):
+    dc_gain, first = 1e4, 1e3
+    unity = unity_of_two_pole_loop(dc_gain, first, second)
+    margin = 180 - np.degrees(np.arctan(unity / first) + np.arctan(unity / second) + 2 * np.pi * unity * delay)
+    assert abs(two_pole_loop(unity, dc_gain, first, second)) == pytest.approx(1.0, rel=1e-12)
+    for _, frequency in grids(unity):
+        loop = two_pole_loop(frequency, dc_gain, first, second) * np.exp(-2j * np.pi * frequency * delay)
+        assert measure.unity_frequency(frequency, loop.real, loop.imag) == pytest.approx(unity, rel=1e-5)
+        assert measure.phase_margin(frequency, loop.real, loop.imag) == pytest.approx(margin, abs=0.01)
+
+
+LOOP_MEASURES = {
+    "phase_margin":    measure.phase_margin,
+    "unity_frequency": measure.unity_frequency,
+}
+
+
+@pytest.mark.parametrize("kind", [kind for kind in GARBLES if kind not in ("zero magnitude", "negative magnitude")])
+@pytest.mark.parametrize("name", LOOP_MEASURES)
+def test_garbled_loop_fails(name, kind):
+    loop = two_pole_loop(FREQUENCY, 1e4, 1e3, 10e6)
+    frequency, real = garble(kind, loop.real)
+    with pytest.raises(MeasureError):
+        LOOP_MEASURES[name](frequency, real, loop.imag)
+
+
+@pytest.mark.parametrize("name", LOOP_MEASURES)
+def test_loop_through_zero_fails(name):
+    loop = two_pole_loop(FREQUENCY, 1e4, 1e3, 10e6)
+    loop[300] = 0
+    with pytest.raises(MeasureError):
+        LOOP_MEASURES[name](FREQUENCY, loop.real, loop.imag)
 
 
 # -----------------------------------------------------------------------------

@@ -51,8 +51,9 @@ picture: build/layout/mepr.mag
 # -----------------------------------------------------------------------------
 # Main bench at the typical corner
 # -----------------------------------------------------------------------------
-
-pulse: netlists
+# The configuration simulates the MEPR extracted from its layout, so the
+# layout is drawn first.
+pulse: netlists layout
 	signoff sim signoff/eletia.toml pulse --corner tt
 
 # -----------------------------------------------------------------------------

@@ -9,7 +9,7 @@
 Vdd     vdd    0      {vdd}
 Iph     in     0      dc {idc} ac 1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,7 @@
 Vdd     vdd    0      pwl(0 0 {ramp} {vdd})
 Iph     in     0      {idc}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(vdd) vdd#branch
 .control
 set wr_singlescale

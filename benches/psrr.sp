@@ -9,7 +9,7 @@
 Vdd     vdd    0      dc {vdd} ac 1
 Iph     in     0      dc {idc}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,7 @@ Vdd     vdd    0      {vdd}
 Iph     in     0      pwl(0 {idc} {edge-rise/2} {idc} {edge+rise/2} {idc+amplitude}
 +                         {edge+width-rise/2} {idc+amplitude} {edge+width+rise/2} {idc})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -42,7 +42,7 @@ XCWodc  outdc  0      cparasitic C=50f
 + v(xservo.xnetwork.s2)={vdd/2} v(xservo.xnetwork.a2)={vdd/2}
 + v(xservo.xnetwork.s3)={vdd/2} v(xservo.xnetwork.a3)={vdd/2}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

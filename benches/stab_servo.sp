@@ -48,7 +48,7 @@ XCWodc  outdc  0      cparasitic C=50f
 + v(xsnet.s2)={vdd/2} v(xsnet.a2)={vdd/2}
 + v(xsnet.s3)={vdd/2} v(xsnet.a3)={vdd/2}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@
 Vdd     vdd    0      dc {vdd} pwl(0 0 {ramp} {vdd})
 Iph     in     0      {idc}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(xdut.nb_ota) v(xdut.nb_diff) v(xdut.nb_servo) v(xdut.vin) v(xdut.vmid)
 .control
 set wr_singlescale

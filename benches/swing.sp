@@ -14,7 +14,7 @@
 Vdd     vdd    0      {vdd}
 Iph     in     0      dc {idc} sin({idc} {amplitude} {frequency} 0)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(out) v(xdut.vint)
 .control
 set wr_singlescale

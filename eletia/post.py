@@ -29,7 +29,9 @@ REFERENCE_HZ    = 100e3
 RIPPLE_HZ       = {"10k": 10e3, "100k": 100e3, "1m": 1e6}
 IN_LIMIT_V      = 1e-3
 VINT_LIMIT_V    = 50e-3
-SETTLE_AFTER_S  = 5e-3
+OVERLOAD_V      = 0.5                         # vint from vmid
+OUTDC_FLOOR_V   = 0.1                         # below vin
+OUTDC_CEILING_V = 0.3                         # below vdd
 
 
 def _table(folder, name, rows=2):
@@ -119,27 +121,122 @@ def pulse(folder):
     return {"ratio": ratio}
 
 
-def settle(folder):
-    """Output error from 5 ms after the step, and the loop's recovery time in ms.
+def _measures(folder, wanted, name="measures.data"):
+    """{name: value} of the 'name = value' lines that a deck wrote; a 'name failed' line fails."""
+    path = Path(folder, name)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values, failed = {}, []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) == 2 and words[1] == "failed":
+            failed.append(words[0])
+            continue
+        if len(words) != 3 or words[1] != "=":
+            raise MeasureError(f"{path}: line {number} is not 'name = value': {line.strip()}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number}: {words[2]} is not a number") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: line {number}: {words[0]} is {words[2]}")
+        values[words[0].lower()] = value
+    if failed:
+        raise MeasureError(f"{path}: measure failed in the deck: {', '.join(failed)}")
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise MeasureError(f"{path}: no measure {', '.join(missing)}")
+    return values, path
 
-    The recovery time runs from the start of the step until in stays within
-    1 mV of vin and vint within 50 mV of vmid. A loop that is not back by
-    5 ms voids the run, because out alone reads settled while vint is pinned.
+
+RECOVERY_MEASURES = ("step", "side", "in_limit", "vint_limit", "overload_limit", "supply",
+                     "in_at_check", "vint_at_check", "in_final", "vint_final", "in_exit", "vint_exit",
+                     "overload_exit", "swing_high", "swing_low", "vint_late_pp", "outdc_low", "outdc_high",
+                     "outdc_floor")
+
+
+def _recovery(m, path):
+    """Figures of the loop after the edge at 'step', and the reasons that void the run.
+
+    side is +1 where that edge drives vint above vmid into its overload, -1
+    below. The exits are the last crossings of each band after the edge.
     """
-    table, path = _table(folder, "tran.data")
-    time = column(table, "time", path)
-    step = _parameter(folder, "step")
-    check = step + SETTLE_AFTER_S
-    at = {name: float(np.interp(check, time, column(table, name, path))) for name in ("in", "vin", "vint", "vmid")}
-    in_error, vint_error = at["in"] - at["vin"], at["vint"] - at["vmid"]
-    figures = {"in_5ms_mv": 1e3 * in_error, "vint_5ms_mv": 1e3 * vint_error}
-    if abs(in_error) > IN_LIMIT_V or abs(vint_error) > VINT_LIMIT_V:
-        raise MeasureError(f"loop not recovered at 5 ms: in {1e3 * in_error:.3f} mV from vin, vint {1e3 * vint_error:.1f} mV from vmid")
-    errors = {"in": table["in"] - column(table, "vin", path), "vint": table["vint"] - column(table, "vmid", path)}
-    limits = {"in": IN_LIMIT_V, "vint": VINT_LIMIT_V}
-    figures["recovery"] = 1e3 * measure.settling_time(time, errors, {"in": 0.0, "vint": 0.0}, limits, step)
-    figures["error_5ms"] = 1e3 * measure.settling_error(time, column(table, "out", path), check)
+    # crossings taken at other levels would mean something else
+    for name, level in (("in_limit", IN_LIMIT_V), ("vint_limit", VINT_LIMIT_V), ("overload_limit", OVERLOAD_V)):
+        if not np.isclose(m[name], level, rtol=1e-6, atol=0):
+            raise MeasureError(f"{path}: the deck measured {name} = {m[name]:g} V, not {level:g} V")
+    if m["side"] not in (1, -1):
+        raise MeasureError(f"{path}: side is {m['side']:g}, not 1 or -1")
+
+    figures = {"in_5ms_mv": 1e3 * m["in_at_check"], "vint_5ms_mv": 1e3 * m["vint_at_check"]}
+    problems = []
+    if abs(m["in_at_check"]) > IN_LIMIT_V or abs(m["vint_at_check"]) > VINT_LIMIT_V:
+        problems.append(f"loop not recovered at 5 ms: in {1e3 * m['in_at_check']:.3f} mV from vin, "
+                        f"vint {1e3 * m['vint_at_check']:.1f} mV from vmid")
+
+    # A last crossing is an exit only if the node ends inside its band.
+    if m["vint_final"] <= OVERLOAD_V:
+        figures["slew"] = 1e3 * (m["overload_exit"] - m["step"])
+    if m["in_final"] <= IN_LIMIT_V and m["vint_final"] <= VINT_LIMIT_V:
+        figures["recovery"] = 1e3 * (max(m["in_exit"], m["vint_exit"]) - m["step"])
+        figures["tail"] = figures["recovery"] - figures["slew"]
+    else:
+        problems.append(f"loop not recovered at the end of the run: in {1e3 * m['in_final']:.3f} mV from vin, "
+                        f"vint {1e3 * m['vint_final']:.1f} mV from vmid")
+
+    # swing past vmid away from the overload, after leaving it
+    ring = -m["swing_low"] if m["side"] > 0 else m["swing_high"]
+    figures["ring_mv"] = 1e3 * ring
+    if ring > OVERLOAD_V:
+        problems.append(f"vint entered the opposite overload, {1e3 * ring:.0f} mV past vmid")
+    figures["settle_pp_mv"] = 1e3 * m["vint_late_pp"]
+
+    figures["outdc_min"], figures["outdc_max"] = m["outdc_low"], m["outdc_high"]
+    if m["outdc_floor"] < -OUTDC_FLOOR_V:
+        problems.append(f"outdc fell {-1e3 * m['outdc_floor']:.0f} mV below vin")
+    if m["outdc_high"] > m["supply"] - OUTDC_CEILING_V:
+        problems.append(f"outdc rose to {m['outdc_high']:.3f} V, less than {OUTDC_CEILING_V:g} V below vdd")
+    return figures, problems
+
+
+def _verdict(figures, problems):
+    """The figures, or MeasureError with every reason and the figures that were found."""
+    if problems:
+        found = ", ".join(f"{name} {value:.4g}" for name, value in figures.items())
+        raise MeasureError("; ".join(problems) + f" (measured: {found})")
     return figures
+
+
+def settle(folder):
+    """Output error from 5 ms after a DC step, and the loop's recovery in ms.
+
+    recovery runs from the start of the step until in stays within 1 mV of vin
+    and vint within 50 mV of vmid, slew until vint leaves its overload for the
+    last time, and tail is the rest. A loop that is not back by 5 ms voids the
+    run, because out alone reads settled while vint is pinned.
+    """
+    m, path = _measures(folder, RECOVERY_MEASURES + ("out_late_error",))
+    figures, problems = _recovery(m, path)
+    figures["error_5ms"] = 1e3 * m["out_late_error"]
+    return _verdict(figures, problems)
+
+
+def flash(folder):
+    """Loop recovery after a photocurrent flash, timed from the start of its falling edge.
+
+    As for settle, and the run is also void where vint enters the falling
+    edge's overload during the flash. flash_low_mv is the largest excursion of
+    vint past vmid towards that overload before the falling edge.
+    """
+    m, path = _measures(folder, RECOVERY_MEASURES + ("flash_high", "flash_low"))
+    figures, problems = _recovery(m, path)
+    excursion = m["flash_high"] if m["side"] > 0 else -m["flash_low"]
+    figures["flash_low_mv"] = 1e3 * excursion
+    if excursion > OVERLOAD_V:
+        problems.append(f"vint entered the overload during the flash, {1e3 * excursion:.0f} mV past vmid")
+    return _verdict(figures, problems)
 
 
 def power(folder):
@@ -212,7 +309,7 @@ def swing(folder):
     }
 
 
-BENCHES = {"ac": ac, "noise": noise, "stability": stability, "psrr": psrr, "pulse": pulse, "settle": settle, "power": power, "startup": startup, "mepr": mepr, "swing": swing}
+BENCHES = {"ac": ac, "noise": noise, "stability": stability, "psrr": psrr, "pulse": pulse, "settle": settle, "flash": flash, "power": power, "startup": startup, "mepr": mepr, "swing": swing}
 
 
 def main(argv):

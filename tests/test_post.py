@@ -137,53 +137,149 @@ def test_psrr_fails_on_a_short_sweep_or_a_missing_node(tmp_path):
         post.psrr(tmp_path)
 
 
-def test_settle_voids_an_unrecovered_loop(tmp_path):
-    time = np.linspace(0, 7e-3, 701)
-    write(tmp_path, "params.data", {"step": 100e-6})
-    columns = {"time": time, "out": 1.65 + 0 * time, "in": 1.32 - 0.2 + 0 * time, "vin": 1.32 + 0 * time,
-               "vint": 3.2 + 0 * time, "vmid": 1.65 + 0 * time}
-    write(tmp_path, "tran.data", columns)
-    with pytest.raises(MeasureError, match="not recovered"):
-        post.settle(tmp_path)
+# a 0 to 1 uA step: vint at its upper clamp until 2.1 ms, the loop back at 3.528 ms
+RISING = {"step": 100e-6, "side": 1, "in_limit": 1e-3, "vint_limit": 50e-3, "overload_limit": 0.5, "supply": 3.3,
+          "out_final": 1.4475, "out_late_error": 7.5e-6, "in_at_check": 35e-6, "vint_at_check": 23.4e-3,
+          "in_final": 20e-6, "vint_final": 20e-3, "in_peak": 0.56, "vint_peak": 1.25, "overload_peak": 1.25,
+          "in_exit": 2.9e-3, "vint_exit": 3.528e-3, "overload_exit": 2.1e-3, "swing_high": 0.5, "swing_low": -12e-3,
+          "vint_late_pp": 0.8e-3, "outdc_low": 1.245, "outdc_high": 1.75, "outdc_floor": -2e-3}
+
+# the 1 to 0 uA step: vint below vmid, swinging 15 mV above it afterwards
+FALLING = RISING | {"side": -1, "in_at_check": -44e-6, "vint_at_check": -3.2e-3, "vint_exit": 1.8e-3,
+                    "overload_exit": 0.9e-3, "swing_high": 15e-3, "swing_low": -0.5, "outdc_low": 1.24,
+                    "outdc_high": 1.76}
+
+FLASH = FALLING | {"step": 2.1e-3, "flash_high": 1.25, "flash_low": -30e-3, "in_exit": 3.0e-3, "vint_exit": 4.6e-3,
+                   "overload_exit": 3.1e-3}
 
 
-def test_settle_error_in_millivolts(tmp_path):
-    time = np.linspace(0, 7e-3, 7001)
-    write(tmp_path, "params.data", {"step": 100e-6})
-    out = 1.65 + 0.2 * np.exp(-time / 1e-3)
-    columns = {"time": time, "out": out, "in": 1.32 + 0 * time, "vin": 1.32 + 0 * time,
-               "vint": 1.66 + 0 * time, "vmid": 1.65 + 0 * time}
-    write(tmp_path, "tran.data", columns)
-    expected = 1e3 * (out[np.searchsorted(time, 5.1e-3)] - out[-1])
-    assert post.settle(tmp_path)["error_5ms"] == pytest.approx(expected, rel=0.01)
+def write_measures(folder, values, failed=()):
+    lines = ["* measures"] + [f"{name} = {value:.10e}" for name, value in values.items() if name not in failed]
+    lines += [f"{name} failed" for name in failed]
+    Path(folder, "measures.data").write_text("\n".join(lines) + "\n")
 
 
-def test_settle_recovery_time_from_the_step(tmp_path):
-    time = np.linspace(0, 7e-3, 7001)
-    write(tmp_path, "params.data", {"step": 100e-6})
-    pinned = (time > 110e-6) & (time < 1.6e-3)
-    late = (time >= 1.6e-3) & (time < 2.3e-3)
-    vint = 1.65 + np.where(pinned, 1.5, 0.0) + np.where(late, 0.2, 0.0)
-    in_node = 1.32 - np.where(pinned, 0.4, 0.0)
-    columns = {"time": time, "out": 1.65 + 0 * time, "in": in_node, "vin": 1.32 + 0 * time,
-               "vint": vint, "vmid": 1.65 + 0 * time}
-    write(tmp_path, "tran.data", columns)
+@pytest.mark.parametrize("case, ring", [(RISING, 12.0), (FALLING, 15.0)])
+def test_settle_figures_of_a_clean_recovery(tmp_path, case, ring):
+    write_measures(tmp_path, case)
     figures = post.settle(tmp_path)
-    assert figures["recovery"] == pytest.approx(2.2, abs=0.002)
+    recovery = 1e3 * (max(case["in_exit"], case["vint_exit"]) - case["step"])
+    slew = 1e3 * (case["overload_exit"] - case["step"])
+    assert figures["recovery"] == pytest.approx(recovery)
+    assert figures["slew"] == pytest.approx(slew)
+    assert figures["tail"] == pytest.approx(recovery - slew)
+    assert figures["ring_mv"] == pytest.approx(ring)
+    assert figures["error_5ms"] == pytest.approx(7.5e-3)
+    assert figures["in_5ms_mv"] == pytest.approx(1e3 * case["in_at_check"])
+    assert figures["vint_5ms_mv"] == pytest.approx(1e3 * case["vint_at_check"])
+    assert figures["settle_pp_mv"] == pytest.approx(0.8)
+    assert (figures["outdc_min"], figures["outdc_max"]) == pytest.approx((case["outdc_low"], case["outdc_high"]))
 
 
 def test_settle_recovery_waits_for_the_slower_node(tmp_path):
-    time = np.linspace(0, 7e-3, 7001)
-    write(tmp_path, "params.data", {"step": 100e-6})
-    for slow in ("in", "vint"):
-        in_late = 3.1e-3 if slow == "in" else 1.1e-3
-        vint_late = 1.1e-3 if slow == "in" else 3.1e-3
-        in_node = 1.32 - np.where((time > 110e-6) & (time < in_late), 2e-3, 0.0)
-        vint = 1.65 + np.where((time > 110e-6) & (time < vint_late), 0.1, 0.0)
-        columns = {"time": time, "out": 1.65 + 0 * time, "in": in_node, "vin": 1.32 + 0 * time,
-                   "vint": vint, "vmid": 1.65 + 0 * time}
-        write(tmp_path, "tran.data", columns)
-        assert post.settle(tmp_path)["recovery"] == pytest.approx(3.0, abs=0.002)
+    for in_exit, vint_exit in ((4.1e-3, 2.6e-3), (2.6e-3, 4.1e-3)):
+        write_measures(tmp_path, RISING | {"in_exit": in_exit, "vint_exit": vint_exit})
+        assert post.settle(tmp_path)["recovery"] == pytest.approx(4.0)
+
+
+def test_settle_without_an_overload_has_no_slew(tmp_path):
+    write_measures(tmp_path, FALLING | {"overload_exit": FALLING["step"]})
+    figures = post.settle(tmp_path)
+    assert figures["slew"] == 0
+    assert figures["tail"] == pytest.approx(figures["recovery"])
+
+
+def test_settle_voids_a_loop_not_back_at_5ms(tmp_path):
+    for late in ({"vint_at_check": 78e-3}, {"in_at_check": -1.5e-3}, {"vint_at_check": -60e-3}):
+        write_measures(tmp_path, RISING | late)
+        with pytest.raises(MeasureError, match="not recovered at 5 ms.*slew 2"):
+            post.settle(tmp_path)
+
+
+def test_settle_voids_a_loop_that_leaves_its_band_before_the_end(tmp_path):
+    write_measures(tmp_path, RISING | {"vint_final": 70e-3})
+    with pytest.raises(MeasureError, match="end of the run") as error:
+        post.settle(tmp_path)
+    assert "recovery" not in str(error.value)
+
+
+def test_settle_fails_on_a_failed_or_missing_measure(tmp_path):
+    write_measures(tmp_path, RISING, failed=["vint_exit"])
+    with pytest.raises(MeasureError, match="failed in the deck: vint_exit"):
+        post.settle(tmp_path)
+    write_measures(tmp_path, {name: value for name, value in RISING.items() if name != "swing_low"})
+    with pytest.raises(MeasureError, match="no measure swing_low"):
+        post.settle(tmp_path)
+    (tmp_path / "measures.data").write_text("step = 1e-4\nin_exit =\n")
+    with pytest.raises(MeasureError, match="line 2"):
+        post.settle(tmp_path)
+    (tmp_path / "measures.data").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        post.settle(tmp_path)
+
+
+def test_settle_fails_on_measures_taken_at_other_levels(tmp_path):
+    write_measures(tmp_path, RISING | {"vint_limit": 0.1})
+    with pytest.raises(MeasureError, match="vint_limit"):
+        post.settle(tmp_path)
+
+
+@pytest.mark.parametrize("case", [RISING, FALLING])
+def test_settle_fails_when_outdc_leaves_its_window(tmp_path, case):
+    write_measures(tmp_path, case | {"outdc_floor": -0.12})
+    with pytest.raises(MeasureError, match="below vin"):
+        post.settle(tmp_path)
+    write_measures(tmp_path, case | {"outdc_high": 3.05})
+    with pytest.raises(MeasureError, match="below vdd"):
+        post.settle(tmp_path)
+    write_measures(tmp_path, case | {"outdc_floor": -0.09, "outdc_high": 2.95})
+    post.settle(tmp_path)
+
+
+def test_settle_fails_when_vint_enters_the_opposite_overload(tmp_path):
+    write_measures(tmp_path, RISING | {"swing_low": -0.55})
+    with pytest.raises(MeasureError, match="opposite overload"):
+        post.settle(tmp_path)
+    write_measures(tmp_path, FALLING | {"swing_high": 0.55})
+    with pytest.raises(MeasureError, match="opposite overload"):
+        post.settle(tmp_path)
+    # a swing on the overload's own side is not a ring
+    write_measures(tmp_path, FALLING | {"swing_low": -0.5, "swing_high": 0.45})
+    assert post.settle(tmp_path)["ring_mv"] == pytest.approx(450)
+
+
+def test_flash_figures_from_the_falling_edge(tmp_path):
+    write_measures(tmp_path, FLASH)
+    figures = post.flash(tmp_path)
+    assert figures["recovery"] == pytest.approx(2.5)
+    assert figures["slew"] == pytest.approx(1.0)
+    assert figures["tail"] == pytest.approx(1.5)
+    assert figures["ring_mv"] == pytest.approx(15)
+    assert figures["flash_low_mv"] == pytest.approx(30)
+    assert "error_5ms" not in figures
+
+
+def test_flash_fails_when_vint_enters_the_low_overload_during_the_flash(tmp_path):
+    write_measures(tmp_path, FLASH | {"flash_low": -0.6})
+    with pytest.raises(MeasureError, match="during the flash"):
+        post.flash(tmp_path)
+    write_measures(tmp_path, {name: value for name, value in FLASH.items() if name != "flash_low"})
+    with pytest.raises(MeasureError, match="no measure flash_low"):
+        post.flash(tmp_path)
+
+
+def test_settle_deck_run_at_slow_hot_is_void():
+    with pytest.raises(MeasureError, match="not recovered at 5 ms.*vint 78.0 mV.*recovery 5.751"):
+        post.settle(CASES / "settle_slow_hot")
+
+
+def test_flash_deck_run_at_tt():
+    figures = post.flash(CASES / "flash_tt")
+    assert figures["recovery"] == pytest.approx(2.786, abs=5e-4)
+    assert figures["slew"] == pytest.approx(1.945, abs=5e-4)
+    assert figures["ring_mv"] == pytest.approx(98.71, abs=5e-3)
+    assert figures["flash_low_mv"] == pytest.approx(-18.68, abs=5e-3)
+    assert figures["outdc_max"] == pytest.approx(2.3175, abs=5e-5)
 
 
 def test_startup_of_a_dead_reference_fails(tmp_path):

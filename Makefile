@@ -5,6 +5,8 @@
 CELLS      := bias ota_int diff_amp servo_filter mepr tia
 SCHEMATIC  := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+SET_DECKS  := $(shell grep -l 'build/nodesets/' benches/*.sp)
+NODESETS   := $(SET_DECKS:benches/%.sp=build/nodesets/%.inc)
 CONFIGS    := $(wildcard signoff/*.toml)
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
@@ -29,7 +31,12 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATIC) xschem/xschemrc
 	    -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@test -s $@ || (echo "xschem wrote no netlist for $*"; exit 1)
 
-netlists: $(NETLISTS)
+# Each deck that includes build/nodesets/DECK.inc gets its nodesets from the
+# schematic netlists, limited to the nets that the drawn MEPR labels alike.
+build/nodesets/%.inc: benches/%.sp eletia/nodesets.py $(NETLISTS) build/layout/mepr.mag
+	$(PYTHON) -m eletia.nodesets $< $@ --netlists build/xschem --drawn build/layout/mepr.mag
+
+netlists: $(NETLISTS) $(NODESETS)
 
 # -----------------------------------------------------------------------------
 # Layout

@@ -4,7 +4,7 @@
 * -----------------------------------------------------------------------------
 .include ../build/xschem/tia.spice
 .include fixture.inc
-.include nodeset.inc
+.include ../build/nodesets/ac.inc
 
 Vdd     vdd    0      {vdd}
 Iph     in     0      dc {idc} ac 1

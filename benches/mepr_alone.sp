@@ -26,24 +26,9 @@ Xcurve  vdd 0 a2 c itune2 mepr
 Hsense  sense  0      Va 1
 Hzero   zero   0      Va2 1
 
-* start of the sweep, 1 V across the chain
-.nodeset v(c)={0.4*vdd + 1.0}
-+ v(xcurve.n1)={0.4*vdd + 1.0*1/16} v(xcurve.xe1.g)={0.4*vdd + 1.0*1/16 - 0.8} v(xcurve.xe1.d)={0.4*vdd + 1.0*1/16} v(xcurve.xe1.e)=0
-+ v(xcurve.n2)={0.4*vdd + 1.0*2/16} v(xcurve.xe2.g)={0.4*vdd + 1.0*2/16 - 0.8} v(xcurve.xe2.d)={0.4*vdd + 1.0*2/16} v(xcurve.xe2.e)=0
-+ v(xcurve.n3)={0.4*vdd + 1.0*3/16} v(xcurve.xe3.g)={0.4*vdd + 1.0*3/16 - 0.8} v(xcurve.xe3.d)={0.4*vdd + 1.0*3/16} v(xcurve.xe3.e)=0
-+ v(xcurve.n4)={0.4*vdd + 1.0*4/16} v(xcurve.xe4.g)={0.4*vdd + 1.0*4/16 - 0.8} v(xcurve.xe4.d)={0.4*vdd + 1.0*4/16} v(xcurve.xe4.e)=0
-+ v(xcurve.n5)={0.4*vdd + 1.0*5/16} v(xcurve.xe5.g)={0.4*vdd + 1.0*5/16 - 0.8} v(xcurve.xe5.d)={0.4*vdd + 1.0*5/16} v(xcurve.xe5.e)=0
-+ v(xcurve.n6)={0.4*vdd + 1.0*6/16} v(xcurve.xe6.g)={0.4*vdd + 1.0*6/16 - 0.8} v(xcurve.xe6.d)={0.4*vdd + 1.0*6/16} v(xcurve.xe6.e)=0
-+ v(xcurve.n7)={0.4*vdd + 1.0*7/16} v(xcurve.xe7.g)={0.4*vdd + 1.0*7/16 - 0.8} v(xcurve.xe7.d)={0.4*vdd + 1.0*7/16} v(xcurve.xe7.e)=0
-+ v(xcurve.n8)={0.4*vdd + 1.0*8/16} v(xcurve.xe8.g)={0.4*vdd + 1.0*8/16 - 0.8} v(xcurve.xe8.d)={0.4*vdd + 1.0*8/16} v(xcurve.xe8.e)=0
-+ v(xcurve.n9)={0.4*vdd + 1.0*9/16} v(xcurve.xe9.g)={0.4*vdd + 1.0*9/16 - 0.8} v(xcurve.xe9.d)={0.4*vdd + 1.0*9/16} v(xcurve.xe9.e)=0
-+ v(xcurve.n10)={0.4*vdd + 1.0*10/16} v(xcurve.xe10.g)={0.4*vdd + 1.0*10/16 - 0.8} v(xcurve.xe10.d)={0.4*vdd + 1.0*10/16} v(xcurve.xe10.e)=0
-+ v(xcurve.n11)={0.4*vdd + 1.0*11/16} v(xcurve.xe11.g)={0.4*vdd + 1.0*11/16 - 0.8} v(xcurve.xe11.d)={0.4*vdd + 1.0*11/16} v(xcurve.xe11.e)=0
-+ v(xcurve.n12)={0.4*vdd + 1.0*12/16} v(xcurve.xe12.g)={0.4*vdd + 1.0*12/16 - 0.8} v(xcurve.xe12.d)={0.4*vdd + 1.0*12/16} v(xcurve.xe12.e)=0
-+ v(xcurve.n13)={0.4*vdd + 1.0*13/16} v(xcurve.xe13.g)={0.4*vdd + 1.0*13/16 - 0.8} v(xcurve.xe13.d)={0.4*vdd + 1.0*13/16} v(xcurve.xe13.e)=0
-+ v(xcurve.n14)={0.4*vdd + 1.0*14/16} v(xcurve.xe14.g)={0.4*vdd + 1.0*14/16 - 0.8} v(xcurve.xe14.d)={0.4*vdd + 1.0*14/16} v(xcurve.xe14.e)=0
-+ v(xcurve.n15)={0.4*vdd + 1.0*15/16} v(xcurve.xe15.g)={0.4*vdd + 1.0*15/16 - 0.8} v(xcurve.xe15.d)={0.4*vdd + 1.0*15/16} v(xcurve.xe15.e)=0
-+ v(xcurve.xe16.g)={0.4*vdd + 1.0*16/16 - 0.8} v(xcurve.xe16.d)={0.4*vdd + 1.0*16/16} v(xcurve.xe16.e)=0
+* start of the sweep, 1 V above vin
+.nodeset v(c)=2.25
+.include ../build/nodesets/mepr_alone.inc
 
 .option method=gear reltol=1e-4
 .control

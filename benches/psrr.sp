@@ -4,7 +4,7 @@
 * -----------------------------------------------------------------------------
 .include ../build/xschem/tia.spice
 .include fixture.inc
-.include nodeset.inc
+.include ../build/nodesets/psrr.inc
 
 Vdd     vdd    0      dc {vdd} ac 1
 Iph     in     0      dc {idc}

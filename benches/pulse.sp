@@ -4,7 +4,7 @@
 * -----------------------------------------------------------------------------
 .include ../build/xschem/tia.spice
 .include fixture.inc
-.include nodeset.inc
+.include ../build/nodesets/pulse.inc
 
 .param amplitude=100n edge=20u rise=20n width=5u
 .csparam amplitude={amplitude} edge={edge}

@@ -4,7 +4,7 @@
 * -----------------------------------------------------------------------------
 .include ../build/xschem/tia.spice
 .include fixture.inc
-.include nodeset.inc
+.include ../build/nodesets/settle_fall.inc
 
 .param step=100u edge=10u idc=1u stop=7m
 .csparam step={step} stop={stop}

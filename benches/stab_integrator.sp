@@ -32,15 +32,7 @@ XCWvint vint   0      cparasitic C=100f
 XCWout  out    0      cparasitic C=50f
 XCWodc  outdc  0      cparasitic C=50f
 
-.include nodeset_blocks.inc
-.nodeset v(xservo.x)={vdd/2} v(xservo.u)={vdd/2} v(xservo.n1)={vdd/2}
-+ v(xservo.xnetwork.t1)={vdd/2} v(xservo.xnetwork.xra1.g)={vdd/2 - 0.8}
-+ v(xservo.xnetwork.t2)={vdd/2} v(xservo.xnetwork.xra2.g)={vdd/2 - 0.8}
-+ v(xservo.xnetwork.t3)={vdd/2} v(xservo.xnetwork.xra3.g)={vdd/2 - 0.8}
-+ v(xservo.xnetwork.t4)={vdd/2} v(xservo.xnetwork.xra4.g)={vdd/2 - 0.8}
-+ v(xservo.xnetwork.s1)={vdd/2} v(xservo.xnetwork.a1)={vdd/2}
-+ v(xservo.xnetwork.s2)={vdd/2} v(xservo.xnetwork.a2)={vdd/2}
-+ v(xservo.xnetwork.s3)={vdd/2} v(xservo.xnetwork.a3)={vdd/2}
+.include ../build/nodesets/stab_integrator.inc
 
 .option method=gear reltol=1e-4
 .control

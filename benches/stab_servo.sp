@@ -38,15 +38,7 @@ XCWvint vint   0      cparasitic C=100f
 XCWout  out    0      cparasitic C=50f
 XCWodc  outdc  0      cparasitic C=50f
 
-.include nodeset_blocks.inc
-.nodeset v(x)={vdd/2} v(u)={vdd/2} v(n1)={vdd/2}
-+ v(xsnet.t1)={vdd/2} v(xsnet.xra1.g)={vdd/2 - 0.8}
-+ v(xsnet.t2)={vdd/2} v(xsnet.xra2.g)={vdd/2 - 0.8}
-+ v(xsnet.t3)={vdd/2} v(xsnet.xra3.g)={vdd/2 - 0.8}
-+ v(xsnet.t4)={vdd/2} v(xsnet.xra4.g)={vdd/2 - 0.8}
-+ v(xsnet.s1)={vdd/2} v(xsnet.a1)={vdd/2}
-+ v(xsnet.s2)={vdd/2} v(xsnet.a2)={vdd/2}
-+ v(xsnet.s3)={vdd/2} v(xsnet.a3)={vdd/2}
+.include ../build/nodesets/stab_servo.inc
 
 .option method=gear reltol=1e-4
 .control

@@ -7,7 +7,7 @@
 * never matches it.
 .include ../build/xschem/tia.spice
 .include fixture.inc
-.include nodeset.inc
+.include ../build/nodesets/startup.inc
 
 .param ramp=10u stop=4m tolerance=0.05 line_tolerance=0.005
 .csparam stop={stop} ramp_end={ramp}

@@ -7,7 +7,7 @@
 * never matches it.
 .include ../build/xschem/tia.spice
 .include fixture.inc
-.include nodeset.inc
+.include ../build/nodesets/startup_slow.inc
 
 .param ramp=10m stop=10.3m tolerance=0.05 line_tolerance=0.005
 .csparam stop={stop} ramp_end={ramp}

@@ -6,7 +6,7 @@
 * any nonlinearity of Ra or the servo shows up in out.
 .include ../build/xschem/tia.spice
 .include fixture.inc
-.include nodeset.inc
+.include ../build/nodesets/swing.inc
 
 .param idc=1u amplitude=100n frequency=20k settle=1m periods=10
 .csparam frequency={frequency} start={settle} stop={settle + periods/frequency}

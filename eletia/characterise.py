@@ -22,15 +22,15 @@ from pathlib import Path
 
 import numpy as np
 
-from eletia import measure, model, post
+from eletia import measure, model, nodesets, post
 from eletia.data import column, read_columns
 from eletia.measure import MeasureError
 
 TEST_CURRENT  = 1e-6
 REFERENCE_HZ  = 100e3
 SWING_GAIN    = 0.9          # fraction of the mid-swing gain that still counts as linear
-VIN_GUESS     = 1.25         # starting point of the MEPR sweep's nodesets
-GATE_GUESS    = 0.8          # element gate below its node at the start of the sweep
+VIN_GUESS     = nodesets.constant("VIN")
+GATE_GUESS    = nodesets.constant("GATE")
 ROOT          = Path.cwd()
 
 
@@ -113,13 +113,14 @@ def mepr_nodesets(mepr_lines, count):
 # -----------------------------------------------------------------------------
 
 def ngspice(folder, deck):
-    """Runs one deck in the folder; a non-zero exit or an error line fails."""
+    """Runs one deck in the folder; a non-zero exit, an error line, a fallen-back operating point or a bad nodeset fails."""
     log = Path(folder, Path(deck).with_suffix(".log").name)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in log.read_text().splitlines() if re.match(r"\s*(Error|ERROR)\b", line) or "aborted" in line]
     if result.returncode != 0 or errors:
         raise MeasureError(f"{deck}: ngspice failed ({result.returncode}): " + "; ".join(errors[:3]))
+    post.simulator_log(log)
 
 
 def _complex(table, name, path):

@@ -32,6 +32,36 @@ VINT_LIMIT_V    = 50e-3
 SETTLE_AFTER_S  = 5e-3
 
 
+# -----------------------------------------------------------------------------
+# Simulator log
+# -----------------------------------------------------------------------------
+# ngspice carries on after each of these lines, so the log is their only trace.
+# A dynamic gmin or source stepping that completes is a converged operating point.
+LOG_FAILURES = {
+    "transient op started":                "the operating point fell back to a transient run",
+    "transient op failed":                 "no operating point",
+    "could not be simulated successfully": "no operating point",
+    "nodeset on non-existent node":        "a nodeset names a node that the netlist lacks",
+    ".nodeset syntax error":               "a nodeset could not be read",
+    "for .ic|.nodeset statement":          "a nodeset could not be read",
+}
+
+
+def simulator_log(path):
+    """Raises MeasureError where an ngspice log shows a fallen-back or failed operating point or a bad nodeset."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    problems = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        for text, meaning in LOG_FAILURES.items():
+            if text in line.lower():
+                problems.append(f"{meaning} (line {number}: {line.strip()[:80]})")
+    if problems:
+        more = f", and {len(problems) - 3} more" if len(problems) > 3 else ""
+        raise MeasureError(f"{path}: " + "; ".join(problems[:3]) + more)
+
+
 def _table(folder, name, rows=2):
     path = Path(folder, name)
     return read_columns(path, rows), path
@@ -221,6 +251,7 @@ def main(argv):
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
+        simulator_log(Path(folder, "run.log"))
         figures = BENCHES[argv[1]](folder)
     except MeasureError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)

@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 from pathlib import Path
 
+import shutil
+
 import numpy as np
 import pytest
 
@@ -10,6 +12,7 @@ from eletia import post
 from eletia.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
+LOGS  = CASES / "logs"
 
 
 def write(folder, name, columns):
@@ -199,7 +202,39 @@ def test_main_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     good_op(tmp_path)
     frequency = np.logspace(1, 8, 561)
     write(tmp_path, "ac.data", {"frequency": frequency, "zt": band_pass(frequency, 1.5e3, 1.6e6)})
+    shutil.copy(LOGS / "clean.log", tmp_path / "run.log")
     assert post.main(["post", "ac", str(tmp_path)]) == 0
     assert "zt_100k = 0.99" in capsys.readouterr().out
     assert post.main(["post", "ac", str(CASES / "ac_op_failed")]) == 1
     assert post.main(["post", "nobench", str(tmp_path)]) == 2
+
+
+# -----------------------------------------------------------------------------
+# Simulator log
+# -----------------------------------------------------------------------------
+
+def test_clean_log_passes_with_gmin_and_source_stepping():
+    post.simulator_log(LOGS / "clean.log")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("transient_op", "fell back to a transient run"),
+    ("op_failed", "no operating point"),
+    ("nodeset_missing", "names a node that the netlist lacks"),
+    ("nodeset_syntax", "nodeset could not be read"),
+])
+def test_each_bad_log_line_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        post.simulator_log(LOGS / f"{name}.log")
+
+
+def test_main_fails_on_a_bad_log_or_none(tmp_path, capsys):
+    good_op(tmp_path)
+    frequency = np.logspace(1, 8, 561)
+    write(tmp_path, "ac.data", {"frequency": frequency, "zt": band_pass(frequency, 1.5e3, 1.6e6)})
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
+    assert "run.log: no such file" in capsys.readouterr().err
+    shutil.copy(LOGS / "transient_op.log", tmp_path / "run.log")
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
+    error = capsys.readouterr()
+    assert "transient run" in error.err and "zt_100k" not in error.out

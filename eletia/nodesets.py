@@ -180,8 +180,7 @@ class Cell:
         return self.nets - set(self.ports)
 
 
-TWO_NODES  = "rclvibdtfh"
-FOUR_NODES = "egm"
+NODE_COUNT = {kind: count for kinds, count in (("rclvibdfh", 2), ("jqz", 3), ("egmt", 4)) for kind in kinds}
 
 
 def logical_lines(text):
@@ -211,13 +210,7 @@ def element_nodes(line):
     kind = words[0][0]
     if kind == "x":
         return words[1:-1], words[-1]
-    if kind in TWO_NODES:
-        return words[1:3], None
-    if kind in FOUR_NODES:
-        return words[1:5], None
-    if kind == "q":
-        return words[1:4], None
-    return [], None
+    return words[1:1 + NODE_COUNT.get(kind, 0)], None
 
 
 def read_cells(text, cells=None):

@@ -4,7 +4,7 @@
 * -----------------------------------------------------------------------------
 .include ../build/xschem/tia.spice
 .include fixture.inc
-.include nodeset.inc
+.include ../build/nodesets/flash.inc
 
 .param rise=100u edge=10u idc=1u flash=4u length=2m after=5m
 .param stop={rise + length + 5.5m}

@@ -43,10 +43,13 @@ XCWout  out    0      cparasitic C=50f
 XCWodc  outdc  0      cparasitic C=50f
 
 * forced current, measured on a copy and cancelled at x
-* The copy senses in through a filter that passes only its dc level, so that
-* the cancellation follows the path's dc current and none of its loop gain.
-Rcopy   in     inlow  100meg
-Ccopy   inlow  0      1
+* The copy senses a buffered copy of in through a filter that passes only its
+* dc level, so that the cancellation follows the path's dc current and none of
+* its loop gain. A 1 Ohm filter resistor keeps gmin stepping from pulling the
+* filtered node away from in.
+Ecopy   inbuf  0      in     0      1
+Rcopy   inbuf  inlow  1
+Ccopy   inlow  0      1meg
 Vcopyoff csense inlow dc 0
 Xcopy   vdd 0 csense vin csum nb_servo servo_slew
 Vcopy   csum   xref   dc 0
@@ -58,15 +61,7 @@ Vscanoff ssense vin   dc 0
 Xscan   vdd 0 ssense vin ssum nb_servo servo_slew
 Vscan   ssum   xref   dc 0
 
-.include nodeset_blocks.inc
-.nodeset v(x)={vdd/2} v(u)={vdd/2} v(n1)={vdd/2}
-+ v(xsnet.t1)={vdd/2} v(xsnet.xra1.g)={vdd/2 - 0.8}
-+ v(xsnet.t2)={vdd/2} v(xsnet.xra2.g)={vdd/2 - 0.8}
-+ v(xsnet.t3)={vdd/2} v(xsnet.xra3.g)={vdd/2 - 0.8}
-+ v(xsnet.t4)={vdd/2} v(xsnet.xra4.g)={vdd/2 - 0.8}
-+ v(xsnet.s1)={vdd/2} v(xsnet.a1)={vdd/2}
-+ v(xsnet.s2)={vdd/2} v(xsnet.a2)={vdd/2}
-+ v(xsnet.s3)={vdd/2} v(xsnet.a3)={vdd/2}
+.include ../build/nodesets/stab_path.inc
 
 .option method=gear reltol=1e-4
 .control

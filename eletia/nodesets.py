@@ -53,11 +53,15 @@ CHAINS = {
 # -----------------------------------------------------------------------------
 SERVO = {
     "servo_filter":     {"in": "VMID", "ref": "VMID", "out": "VIN + CHORD"},
-    "servo_network":    {"n1": "VMID", "u": "VMID", "x": "VMID",
-                         "t1": "VMID", "t2": "VMID", "t3": "VMID", "t4": "VMID",
-                         "s1": "VMID", "s2": "VMID", "s3": "VMID",
-                         "a1": "VMID", "a2": "VMID", "a3": "VMID"},
+    "servo_network":    dict({"n1": "VMID", "u": "VMID", "x": "VMID"},
+                             **{f"t{k}": "VMID" for k in range(1, 9)},
+                             **{f"s{k}": "VMID" for k in range(1, 8)},
+                             **{f"a{k}": "VMID" for k in range(1, 8)}),
     "servo_ra_element": {"g": "tap - GATE"},
+    "servo_ota":        {"tail": "VMID + 0.9", "mirror": "0.7", "o1": "VIN + CHORD - 0.75", "pb": "vdd - 1.0"},
+    "servo_slew":       {"tail": "vin + 0.75", "nref": "vdd - 0.8", "nk": "0.6", "da": "0.05", "db": "0.05",
+                         "pf": "vdd - 0.6"},
+    "servo_clamp":      {"cs": "vdd - 0.4", "cg": "vdd - 1.2"},
 }
 
 RULES      = BLOCKS | SERVO

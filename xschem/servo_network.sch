@@ -262,138 +262,25 @@ C {devices/lab_pin.sym} 1400 1320 0 0 {name=l77 sig_type=std_logic lab=a7}
 C {devices/lab_pin.sym} 1400 1340 0 0 {name=l78 sig_type=std_logic lab=u}
 C {devices/lab_pin.sym} 1560 1300 0 1 {name=l79 sig_type=std_logic lab=t8}
 C {devices/lab_pin.sym} 1560 1320 0 1 {name=l80 sig_type=std_logic lab=itune}
-T {Tap feeds, return the Ra leg currents from vdd} 0 1470 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 1580 0 0 {name=Mfr
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 60 1550 0 1 {name=l81 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 20 1580 0 0 {name=l82 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 60 1610 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 60 1580 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {copy of the Ra leg sink XMs} 90 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1580 0 0 {name=Mfd
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 1550 0 1 {name=l85 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 1580 0 0 {name=l86 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 540 1610 0 1 {name=l87 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 540 1580 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1580 0 0 {name=Mf1
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1550 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 1580 0 0 {name=l90 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 1020 1610 0 1 {name=l91 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1020 1580 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {0.5 nA into the tap, so the leg current no longer flows through R1 from vint} 1050 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 1580 0 0 {name=Mf2
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1550 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1460 1580 0 0 {name=l94 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 1500 1610 0 1 {name=l95 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1500 1580 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 1840 0 0 {name=Mf3
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 60 1810 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1840 0 0 {name=l98 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 60 1870 0 1 {name=l99 sig_type=std_logic lab=t3}
-C {devices/lab_pin.sym} 60 1840 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1840 0 0 {name=Mf4
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 1810 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 1840 0 0 {name=l102 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 540 1870 0 1 {name=l103 sig_type=std_logic lab=t4}
-C {devices/lab_pin.sym} 540 1840 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1840 0 0 {name=Mf5
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1020 1810 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 1840 0 0 {name=l106 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 1020 1870 0 1 {name=l107 sig_type=std_logic lab=t5}
-C {devices/lab_pin.sym} 1020 1840 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 1840 0 0 {name=Mf6
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1810 0 1 {name=l109 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1460 1840 0 0 {name=l110 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 1500 1870 0 1 {name=l111 sig_type=std_logic lab=t6}
-C {devices/lab_pin.sym} 1500 1840 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 2100 0 0 {name=Mf7
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 60 2070 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 2100 0 0 {name=l114 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 60 2130 0 1 {name=l115 sig_type=std_logic lab=t7}
-C {devices/lab_pin.sym} 60 2100 0 1 {name=l116 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 2100 0 0 {name=Mf8
-l=40u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 540 2070 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 2100 0 0 {name=l118 sig_type=std_logic lab=fref}
-C {devices/lab_pin.sym} 540 2130 0 1 {name=l119 sig_type=std_logic lab=t8}
-C {devices/lab_pin.sym} 540 2100 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {Estimated wire loads} 0 2250 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 40 2360 0 0 {name=CWx
+T {Estimated wire loads} 0 1470 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 40 1580 0 0 {name=CWx
 model=cparasitic
 C=10f
 spiceprefix=X}
-C {devices/lab_pin.sym} 40 2330 0 0 {name=l121 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 40 2390 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {summing node, under 5 % of C2} 90 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 2360 0 0 {name=CWu
+C {devices/lab_pin.sym} 40 1550 0 0 {name=l81 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 40 1610 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {summing node, under 5 % of C2} 90 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1580 0 0 {name=CWu
 model=cparasitic
 C=20f
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 2330 0 0 {name=l123 sig_type=std_logic lab=u}
-C {devices/lab_pin.sym} 520 2390 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {inverter output} 570 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 2360 0 0 {name=CWux
+C {devices/lab_pin.sym} 520 1550 0 0 {name=l83 sig_type=std_logic lab=u}
+C {devices/lab_pin.sym} 520 1610 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {inverter output} 570 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1580 0 0 {name=CWux
 model=cparasitic
 C=5f
 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 2330 0 0 {name=l125 sig_type=std_logic lab=u}
-C {devices/lab_pin.sym} 1000 2390 0 0 {name=l126 sig_type=std_logic lab=x}
-T {coupling along Ra, adds to C2} 1050 2300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 1550 0 0 {name=l85 sig_type=std_logic lab=u}
+C {devices/lab_pin.sym} 1000 1610 0 0 {name=l86 sig_type=std_logic lab=x}
+T {coupling along Ra, adds to C2} 1050 1520 0 0 0.2 0.2 {}

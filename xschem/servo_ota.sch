@@ -37,8 +37,8 @@ C {devices/lab_pin.sym} 540 -210 0 1 {name=l7 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -240 0 0 {name=Mt
 l=4u
-w=16u
-ng=1
+w=32u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 1020 -270 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -240 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1020 -210 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -240 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {10 uA tail} 1050 -300 0 0 0.2 0.2 {}
+T {20 uA tail, sets the servo noise near its old level} 1050 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -240 0 0 {name=Ms
 l=4u
 w=16u
@@ -62,8 +62,8 @@ T {10 uA follower bias, carries the MEPR current as well} 1530 -300 0 0 0.2 0.2 
 T {Input pair and mirror} 0 -90 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 20 0 0 {name=M1
 l=4u
-w=80u
-ng=4
+w=160u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 60 20 0 1 {name=l20 sig_type=std_logic lab=tail}
 T {PMOS pair in its own well, so that no vdd ripple reaches vmid through the drain} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 20 0 0 {name=M2
 l=4u
-w=80u
-ng=4
+w=160u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 540 20 0 1 {name=l24 sig_type=std_logic lab=tail}
 T {matches XM1} 570 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 20 0 0 {name=M3
 l=4u
-w=24u
-ng=2
+w=48u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1020 50 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 20 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 20 0 0 {name=M4
 l=4u
-w=24u
-ng=2
+w=48u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1500 -10 0 1 {name=l29 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 1460 20 0 0 {name=l30 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1500 50 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 20 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {low Vdsat, o1 sits one Vsg below out} 1530 -40 0 0 0.2 0.2 {}
+T {weak inversion for a low Vdsat, since o1 sits one Vsg below out} 1530 -40 0 0 0.2 0.2 {}
 T {Output} 0 170 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 280 0 0 {name=Mf
 l=2u
@@ -122,10 +122,10 @@ C {devices/lab_pin.sym} 60 280 0 1 {name=l36 sig_type=std_logic lab=out}
 T {follower takes the MEPR's dc current off the pair, which alone left 15 mV at 1 uA} 90 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 280 0 0 {name=Co
 model=cap_cmim
-w=25u
-l=25u
+w=90u
+l=90u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 520 250 0 0 {name=l37 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 520 310 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {0.9 pF, dominant pole of the OTA loop} 570 220 0 0 0.2 0.2 {}
+T {12 pF, dominant pole, 68 degrees in the loop through C1} 570 220 0 0 0.2 0.2 {}

@@ -36,23 +36,28 @@ XCWodc  outdc  0      cparasitic C=50f
 
 .include ../build/nodesets/stab_differentiator.inc
 
-.option method=gear reltol=1e-4 klu
+* KLU: with the sparse solver the operating point of this deck fell back to a
+* transient run at slow (-40 C), and with KLU it converges at every corner.
+* keepopinfo keeps each ac analysis's operating point as a plot of its own,
+* so that no separate op is solved.
+.option method=gear reltol=1e-4 klu keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
-
-* operating point
-op
-let in   = v(in)
-let vin  = v(vin)
-let vint = v(vint)
-let vmid = v(vmid)
-wrdata op.data in vin vint vmid
 
 * voltage injection
 alter @Vprobe[acmag] = 1
 alter @Iprobe[acmag] = 0
 ac dec 20 1k 1g
+* operating point of that analysis, kept by keepopinfo
+set ac_plot = $curplot
+setplot previous
+let in   = v(in)
+let vin  = v(vin)
+let vint = v(vint)
+let vmid = v(vmid)
+wrdata op.data in vin vint vmid
+setplot $ac_plot
 let tv = -v(a)/v(out)
 
 * current injection

@@ -34,23 +34,30 @@ XCWodc  outdc  0      cparasitic C=50f
 
 .include ../build/nodesets/stab_integrator.inc
 
-.option method=gear reltol=1e-4 klu
+* The default sparse solver: with KLU the operating points of stab_integrator
+* and stab_path fell back to a transient run at slow (-40 C). Which solver
+* converges there differs from deck to deck (eletia design failures and
+* fixes, note 1.24), and this deck converges with this one at every corner.
+* keepopinfo keeps each ac analysis's operating point as a plot of its own,
+* so that no separate op is solved.
+.option method=gear reltol=1e-4 keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
-
-* operating point
-op
-let in   = v(in)
-let vin  = v(vin)
-let vint = v(vint)
-let vmid = v(vmid)
-wrdata op.data in vin vint vmid
 
 * voltage injection
 alter @Vprobe[acmag] = 1
 alter @Iprobe[acmag] = 0
 ac dec 20 1k 1g
+* operating point of that analysis, kept by keepopinfo
+set ac_plot = $curplot
+setplot previous
+let in   = v(in)
+let vin  = v(vin)
+let vint = v(vint)
+let vmid = v(vmid)
+wrdata op.data in vin vint vmid
+setplot $ac_plot
 let tv = -v(a)/v(vint)
 
 * current injection

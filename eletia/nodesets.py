@@ -60,7 +60,7 @@ SERVO = {
     "servo_ra_element": {"g": "tap - GATE"},
     "servo_ota":        {"tail": "VMID + 0.9", "mirror": "0.7", "o1": "VIN + CHORD - 0.75", "pb": "vdd - 1.0"},
     "servo_slew":       {"tail": "vin + 0.75", "nref": "vdd - 0.8", "nk": "0.6", "da": "0.05", "db": "0.05",
-                         "pf": "vdd - 0.6"},
+                         "pf": "vdd"},
     "servo_clamp":      {"cs": "vdd - 0.4", "cg": "vdd - 1.2"},
 }
 

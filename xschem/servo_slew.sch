@@ -190,3 +190,15 @@ C {devices/lab_pin.sym} 500 800 0 0 {name=l58 sig_type=std_logic lab=pf}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l59 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {falling step, sources the same bound} 570 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=Mpu
+l=130u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l62 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l63 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {about 5 nA from nref, holds pf at vdd and XMob off in the dead zone, where XMpf alone leaves pf floating on leakage at -40 C} 1050 740 0 0 0.2 0.2 {}

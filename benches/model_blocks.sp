@@ -119,7 +119,10 @@ Xservo  vdd 0 si vmidref so nb_servo ty vin vin servo_filter
 Cls     so     0      2p
 Xpasss  0 0 0 so 0 tia_passives
 
-.option method=gear reltol=1e-4
+* noopiter: from the first Newton iterations the operating point of this deck
+* fell back to a transient run at slow (-40 C); straight into gmin stepping it
+* converges at every corner (eletia design failures and fixes, note 1.24).
+.option method=gear reltol=1e-4 noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -39,7 +39,11 @@ integrates it on Ci, so ``vint`` rises. The two-stage differentiator turns
 ``vint`` back into a flat transimpedance, and ``out`` falls by Zt times the
 current. The servo filter, a unity inverter followed by an integrator with
 gamma = C1/C2 = 64 and a zero from the pseudo-resistor Ra, drives ``outdc`` so
-that the MEPR supplies the DC current and ``vint`` returns to ``vmid``.
+that the MEPR supplies the DC current and ``vint`` returns to ``vmid``. Its
+integrator OTA drives ``outdc`` through a source follower, so that the MEPR's
+DC current costs no input offset. A slew path, off inside a dead zone of
+``in`` about ``vin``, brings the loop back from an overload with a bounded
+current, and a clamp keeps ``outdc`` inside its window during a long flash.
 
 2. Pins
 =======
@@ -90,12 +94,12 @@ on the schematic netlists with the MEPR extracted from its layout, except
 .. include:: datasheet_characteristics.rst
 
 The rows that stand open are listed in ``signoff/pending`` with their reason.
-The settling row and the two recovery rows miss at slow_hot on the drawn MEPR,
-where the loop returns after 5 ms. Three attempts on the drawn MEPR, a fourth
-on its netlist and the analysis are in the eletia design failures and fixes,
-section 3.4. The stretch row ``dc_range``
-(2 uA at 3.0 V) is not planned for, because the MEPR window does not hold 2 uA
-at 3.0 V, and ``noise_100k_typical`` (180 fA/rtHz) is missed.
+No row of the specification stands open there. The pending list holds one
+item of the project's own: at slow the operating point at 0.3 uA falls back
+to a transient run in ngspice, which no row runs but the noise record does
+(eletia design failures and fixes, section 1.24). The stretch row
+``dc_range`` (2 uA at 3.0 V) is not planned for, because the MEPR window does
+not hold 2 uA at 3.0 V, and ``noise_100k_typical`` (180 fA/rtHz) is missed.
 
 5. Transimpedance
 =================
@@ -153,13 +157,26 @@ with a 15 us filter, so they do not follow the supply. The row
 ===========================
 
 A DC step of the photocurrent drives ``vint`` to its clamp within
-microseconds, because the servo is far slower than the integrator. Ra's
-conductance rises with the voltage across it and recharges C1, and the loop
-returns. The rows ``recovery`` and ``recovery_fall`` of section 4 give the
-time from a 0 to 1 uA and a 1 to 0 uA step with a 10 us edge until ``in`` is
-within 1 mV of ``vin`` and ``vint`` within 50 mV of ``vmid``. ``settling`` and
-``settling_fall`` give the error of ``out`` from 5 ms after the step. The
-rising step misses at slow_hot, as section 4 states.
+microseconds, because the servo is far slower than the integrator. ``in`` then
+leaves ``vin``, and once it is past the dead zone of the servo's slew path,
+27 to 44 mV, the path carries up to 64 to 74 nA into the servo's summing node,
+about 14 times Ra's small-signal current, in either step direction. The bound keeps
+``vint`` from being thrown into the opposite overload when it leaves the
+clamp, and the dead zone keeps the path off while ota_int is linear. An output
+clamp holds ``outdc`` below vdd - 0.4 V during a long flash. The rows
+``recovery`` and ``recovery_fall`` of section 4 give the time from a 0 to
+1 uA and a 1 to 0 uA step with a 10 us edge until ``in`` is within 1 mV of
+``vin`` and ``vint`` within 50 mV of ``vmid``, and ``recovery_flash`` the
+same after a 5 uA flash of 2 ms on 1 uA. ``settling`` and ``settling_fall``
+give the error of ``out`` from 5 ms after the step. The rows
+``recovery_overshoot``, ``recovery_fall_overshoot`` and
+``recovery_flash_overshoot`` give how far ``vint`` swings past ``vmid`` after
+it leaves the clamp, and ``pm_slew_path`` the servo loop's phase margin with
+the path at 1, 10 and 100 % of its current. The benches print the slew
+(until ``vint`` leaves its overload) and the tail apart; at slow_hot, the
+slowest corner, the rising step takes 0.865 ms of slew and 2.08 ms of tail
+(``signoff sim signoff/eletia.toml settle --corner slow_hot``, run
+``build/r3``, MEPR extracted).
 
 9. Start-up
 ===========
@@ -176,8 +193,11 @@ the time until the whole TIA, servo included, has settled.
 Mismatch is drawn with fixed seeds, one instance per matched unit. The rows
 ``f_low_mismatch`` (20 samples at tt), ``offset_mismatch`` (20 samples at
 fast, where the integrator's offset spreads most), ``mepr_chord_mismatch``
-(20 samples at slow_hot, where the chord is largest) and
-``recovery_mismatch`` (8 samples at slow_hot) are in section 4.
+(20 samples at slow_hot, where the chord is largest), ``recovery_mismatch``
+and ``recovery_fall_mismatch`` (8 samples at slow_hot),
+``recovery_flash_mismatch`` (8 samples at fast) and ``startup_loop_mismatch``
+(8 samples at slow_hot), each at the corner where its nominal run is slowest,
+are in section 4.
 
 11. Model
 =========

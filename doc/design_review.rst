@@ -9,12 +9,16 @@ tt with 1 uA, a 0.25 uA tuning current and the 5 pF source. Its cases S1 to
 S6 cover supply rejection, the mismatch of arrays, the servo recovery with a
 reference that no longer follows the supply, the margin of the loop's
 recovery, mismatch where matching matters, and the recovery on the drawn
-MEPR. Each finding below has its failing case, its severity, the fix now in the design or
+MEPR. A fourth review read the plan for the servo's recovery at commit
+aa870de and gave the cases S7 to S11: the servo's dc gain, a large-signal
+path that must stay off while the integrator is linear and must not overshoot
+into the opposite overload, the generated nodesets, and a cheaper settle
+record. Each finding below has its failing case, its severity, the fix now in the design or
 the reason for none, and the run or test that covers it with its result. A run
 named as ``BENCH`` is ``signoff sim signoff/eletia.toml BENCH`` or a row of
 ``signoff run signoff/eletia.toml``. The results of R1 to C4 come from the
-schematic, those of S4 to S6 from runs with the MEPR extracted from its
-layout. No limit was eased.
+schematic, those of S4 to S11 from runs with the MEPR extracted from its
+layout unless an entry says otherwise. No limit was eased.
 
 1. Findings
 ===========
@@ -91,12 +95,12 @@ The table lists every finding by its key.
      - A diode-connected PMOS across Ra does not conduct at cold, so outdc
        slews at mV/ms.
      - medium
-     - Ra is four pseudo-resistor elements whose gates track taps of the
-       inverter's feedback resistor. They grow in conductance with the
-       voltage across them and slew ``outdc`` at 0.43 V/ms with
-       ``vint`` pinned at tt.
-     - Rows ``settling`` and ``settling_fall`` at slow and slow_hot pass with
-       the recovery check.
+     - Ra is eight pseudo-resistor elements whose gates track taps of the
+       inverter's feedback resistor, and a slew path with a dead zone on
+       ``in`` against ``vin`` carries up to 72 to 84 nA into the servo's
+       summing node while ota_int is overloaded (S8, S9).
+     - Rows ``settling``, ``settling_fall``, ``recovery`` and
+       ``recovery_fall`` pass at every corner (runs ``build/r3``).
    * - C1
      - A reference stuck at zero current meets a start-up figure taken
        against the end of the run, and a 10 us ramp helps a weak start-up.
@@ -114,15 +118,20 @@ The table lists every finding by its key.
        ``vint`` swing and would distort a 100 nA, 20 kHz signal.
      - medium
      - There is no window comparator. Ra's conductance rises smoothly with
-       the voltage across it, so a 0.5 V swing is only slightly compressed.
+       the voltage across it, and each of its eight elements takes an eighth
+       of the swing. The slew path's dead zone on ``in`` lies outside the
+       linear swing of ota_int (S8).
      - Row ``swing_distortion``: 100 nA peak at 20 kHz with 1 uA dc, ``vint``
-       swinging 0.54 V at tt, gives 0.03 to 0.06 % THD over the corners.
+       swinging {R3:swing:vint_peak::tt} V at tt, gives
+       {R3:swing:thd::slow_hot} to {R3:swing:thd::fast} % THD over the
+       corners (runs ``build/r4``).
    * - C3
      - A switch across Ra makes the servo a double integrator that cycles
        between the rails.
      - medium
-     - The recovery current is limited by Ra itself and falls back to its
-       small-signal value as ``vint`` returns.
+     - The recovery current is Ra's own and the slew path's, whose current
+       is bounded at 16 times Ra's small-signal current and which stops
+       inside its dead zone, before ``vint`` returns (S9).
      - Rows ``settling`` (0 to 1 uA) and ``settling_fall`` (1 to 0 uA) pass
        at every corner with the recovery check.
    * - C4
@@ -131,9 +140,9 @@ The table lists every finding by its key.
      - medium
      - The Ra elements do not saturate, because their gates follow the taps
        of the feedback resistor rather than their own nodes.
-     - ``vint`` is within 28 mV of ``vmid`` at 5 ms at every corner
-       (``settle``, figure ``vint_5ms_mv``), most of it the servo's static
-       offset.
+     - ``vint`` is within {R3:settle:vint_5ms_mv::slow_hot} mV of ``vmid`` at
+       5 ms at every corner (``settle``, figure ``vint_5ms_mv``, runs
+       ``build/r3``), with a static offset of at most 10 mV (S7).
    * - S1
      - ``vin`` and ``vmid`` were dividers of the supply with a 7.5 kHz
        filter. A 1 mV ripple at 100 kHz put about 100 pA on the input, a
@@ -180,11 +189,17 @@ The table lists every finding by its key.
        ``in`` stays within 1 mV of ``vin`` and ``vint`` within 50 mV of
        ``vmid``. Own rows ``recovery`` and ``recovery_fall`` hold it to 5 ms.
      - Rows ``recovery`` and ``recovery_fall`` at every corner on the
-       extracted MEPR: 3.43, 2.95 and 4.29 ms at tt, slow and fast, and
-       1.71, 1.22, 3.19 and 2.78 ms for the falling step (``make test`` run of
-       commit cf6cfb9). At slow_hot the rising step is open (S6). Known-answer
-       tests of the figure,
-       with either node the slower one (``tests/test_post.py``).
+       extracted MEPR. With the servo of commit cf6cfb9 they gave 3.43, 2.95
+       and 4.29 ms at tt, slow and fast and none at slow_hot (S6), and 1.71,
+       1.22, 3.19 and 2.78 ms for the falling step (``make test`` run of that
+       commit). With the servo of S7 to S9 they give
+       {R3:settle:recovery::tt}, {R3:settle:recovery::slow},
+       {R3:settle:recovery::slow_hot} and {R3:settle:recovery::fast} ms, and
+       {R3:settle_fall:recovery::tt}, {R3:settle_fall:recovery::slow},
+       {R3:settle_fall:recovery::slow_hot} and
+       {R3:settle_fall:recovery::fast} ms for the falling step (runs
+       ``build/r3``). Known-answer tests of the figure, with either node the
+       slower one (``tests/test_post.py``).
    * - S5
      - Mismatch ran only for the lower cutoff at tt. The integrator's offset
        against the 1 mV operating point check, the recovery time and the
@@ -208,7 +223,9 @@ The table lists every finding by its key.
        it. ``vint`` was still 78 mV from ``vmid`` 5 ms after the step at
        slow_hot, so the settling row gave no figure.
      - high
-     - No fix is kept yet. The sinks' long returns were moved onto ``vss``
+     - Fixed in the servo (S7 to S9): the slew path and the stiffer servo OTA
+       leave the gate droop its tail without the static offset. Before that,
+       the sinks' long returns were moved onto ``vss``
        and the gate riser over the n-well, which gained a few millivolts. A
        recovery diode pair across Ra made the servo oscillate. Legs twice as
        wide settled in time but raised f_low to 3.52 kHz at slow and the
@@ -218,8 +235,230 @@ The table lists every finding by its key.
        units, because ``vint`` spends 3.2 ms at its clamp while the servo
        slews. The attempts and the analysis are in the failure notes,
        section 3.4.
-     - Rows ``settling``, ``recovery`` and ``recovery_mismatch`` stay open at
-       slow_hot on the extracted MEPR and stand in the pending list.
-       ``vint`` is 78.0 mV from ``vmid`` at 5 ms there, against 28.6 mV on
-       the schematic MEPR. The other corners pass (``make test`` run of
-       commit cf6cfb9).
+     - With the servo of commit cf6cfb9, ``vint`` was 78.0 mV from ``vmid``
+       at 5 ms at slow_hot on the extracted MEPR, and rows ``settling``,
+       ``recovery`` and ``recovery_mismatch`` stood open. With the servo of
+       S7 to S9 it is {R3:settle:vint_5ms_mv::slow_hot} mV and the loop is back
+       {R3:settle:recovery::slow_hot} ms after the step ({R3:settle:slew::slow_hot} ms of
+       slew, {R3:settle:tail::slow_hot} ms of tail; ``settle``, run
+       ``build/r3``), and the three rows have left the pending list.
+   * - S7
+     - A servo of 60 dB would bring back the lost operating point of note 1.3
+       of the failure notes. The static offset of ``vint`` grew with the DC
+       current (22.8 mV at 1 uA at slow_hot), half of the 50 mV test of a
+       recovered loop.
+     - high
+     - The offset was the MEPR's DC current through the integrator OTA's
+       output, not a low gain. A follower output stage now carries that
+       current, and the OTA's gain is 46 to 48 dB at 1 uA and 37 to 39 dB at
+       the lowest ``outdc`` (failure notes 1.18). The Ra legs draw 2 nA in
+       all, not 4 nA.
+     - Row ``servo_offset`` (``ac``, 1 uA): 5.89,
+       5.88, 6.08 and
+       1.21 mV at tt, slow, slow_hot and fast, against
+       18.7 to 22.8 mV for commit aa870de. Every bench's post-processing fails
+       a run whose log shows a transient fallback, a failed operating point
+       or a nodeset warning (``tests/test_post.py``). Every bench converged
+       at every corner with the solver its deck names (runs ``build/r3``,
+       ``build/r4`` and ``build/r6``), and ``ac`` at 0 and 1 uA. At 0.3 uA
+       the operating point of ``ac`` and ``noise`` falls back at slow with
+       either solver (hand runs of the operating point alone), though a dc
+       sweep of the photocurrent passes through it smoothly; this stands
+       open in the pending list (failure notes 1.24). The mismatch rows and
+       the eight-element MEPR runs are in section 2.
+   * - S8
+     - A recovery path that conducts while ota_int is linear adds integral
+       gain without proportional gain and under-damps the servo's
+       lower-cutoff pair.
+     - high
+     - The slew path senses ``in`` against ``vin`` with a dead zone of 27 to
+       44 mV, which ``in`` leaves only while ota_int is overloaded (failure
+       notes 1.21).
+     - Row ``pm_slew_path`` (``stab_path``): the path at 1, 10 and 100 % of
+       its current either way, each share entering the loop through the
+       path's transconductance there with the working operating point kept,
+       loop broken at ``outdc``: at least 67.1,
+       68.2, 69 and
+       65.6 degrees at tt, slow, slow_hot and fast (runs
+       ``build/r6``). Forcing the path's dc current and cancelling it found
+       no operating point at slow (failure notes 1.24). Rows
+       ``recovery_overshoot``, ``recovery_fall_overshoot`` and
+       ``recovery_flash_overshoot`` hold the swing of ``vint`` past ``vmid``
+       after the overload, taken with ``meas`` on the solver's time points, to
+       50 mV. With the path's output cut, THD in the ``swing`` deck at tt is
+       unchanged to five digits.
+   * - S9
+     - Leaving overload, a strong path overshoots into the opposite overload;
+       a copy of the ota_int clamp's current serves neither the falling step
+       nor slow.
+     - high
+     - The path's current is bounded at 64 to 74 nA, about 14 times Ra's current,
+       in both directions and at every corner, and ``servo_clamp`` keeps
+       ``outdc`` below vdd - 0.4 V during a long flash.
+     - The settle, settle_fall and flash benches void a run where ``vint``
+       enters the opposite overload or ``outdc`` leaves its window, and print
+       the slew and the tail apart. Rows ``recovery``, ``recovery_fall`` and
+       ``recovery_flash`` at every corner and ``recovery_mismatch``,
+       ``recovery_fall_mismatch``, ``recovery_flash_mismatch`` and
+       ``startup_loop_mismatch`` on 8 seeds each; figures in section 2.
+   * - S10
+     - Nodesets written by hand for 16 elements stop every bench on an 8
+       element MEPR and set ``in`` and ``outdc`` from a stale reference.
+     - high
+     - ``eletia/nodesets.py`` writes each deck's nodesets at build time from
+       the netlists, only for nets that both MEPR netlists name alike, with
+       values from the reference's operating point and the chord, and servo
+       nodes included. ``stab_servo.sp`` has none of its own.
+     - Known-answer tests in ``tests/test_nodesets.py``. Every bench at tt
+       with the extracted and the schematic MEPR, and with the 8-element
+       schematic of ``tests/cases/mepr_eight_elements.patch``; results in
+       section 2.
+   * - S11
+     - A settle record on a coarse grid aliases a ringing loop, and a
+       ringing corner breaks the CI time.
+     - medium
+     - Recovery, the exits of each band, the overshoot and the late
+       peak-to-peak of ``vint`` are taken with ``meas`` on the solver's own
+       time points, with reltol 1e-5 and the 1 us step limit. The record for
+       plots is decimated, and each bench has a time limit that fails its
+       row.
+     - The settle rows at every corner print ``ring_mv`` and
+       ``settle_pp_mv`` (runs ``build/r3``); the CI time is in section 2.
+
+2. The servo before and after
+=============================
+
+The table compares the servo of commit aa870de (runs ``build/b0`` in a checkout of that commit) with the
+servo of S7 to S9 (runs ``build/r3`` for the settle benches, ``build/r4`` for
+``ac``, ``noise``, ``swing`` and ``stab_servo``, ``build/r6`` for
+``stab_path``). Every run is ``signoff sim signoff/eletia.toml BENCH --corner
+CORNER --samples 0`` with the MEPR extracted from its layout. ``vint`` at 5 ms
+is taken 5 ms after the 0 to 1 uA step, and ``vint`` at 1 uA from the
+operating point of ``ac``. The overshoot is ``vint``'s swing past ``vmid``
+after it leaves the clamp, negative where it does not cross ``vmid``. The old
+servo had no slew path, so it has no ``pm_slew_path``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - ``recovery`` before (ms)
+     - 3.43
+     - 2.95
+     - no value
+     - 4.29
+   * - ``recovery`` after (ms)
+     - 2.08
+     - 1.87
+     - 2.95
+     - 2.19
+   * - slew and tail after (ms)
+     - 0.474 + 1.6
+     - 0.348 + 1.52
+     - 0.865 + 2.08
+     - 0.672 + 1.52
+   * - ``vint`` - ``vmid`` at 5 ms before (mV)
+     - 23.4
+     - 21.3
+     - 78.0
+     - 32.3
+   * - ``vint`` - ``vmid`` at 5 ms after (mV)
+     - 7.33
+     - 6.78
+     - 12.8
+     - 3.25
+   * - ``vint`` - ``vmid`` at 1 uA before (mV)
+     - 18.7
+     - 19.1
+     - 22.8
+     - 18.5
+   * - ``vint`` - ``vmid`` at 1 uA after (mV)
+     - 5.89
+     - 5.88
+     - 6.08
+     - 1.21
+   * - ``pm_servo`` before (deg)
+     - 84.8
+     - 85.3
+     - 85.3
+     - 84.4
+   * - ``pm_servo`` after (deg)
+     - 68.5
+     - 69.6
+     - 70.6
+     - 67
+   * - ``pm_slew_path`` after (deg)
+     - 67.1
+     - 68.2
+     - 69
+     - 65.6
+   * - overshoot after the step, after (mV)
+     - -6.04
+     - -5.94
+     - -7.28
+     - -1.43
+   * - ``recovery_fall`` after (ms)
+     - 0.901
+     - 0.601
+     - 1.47
+     - 1.21
+   * - ``recovery_flash`` after (ms)
+     - 2.53
+     - 1.94
+     - 2.42
+     - 3.13
+   * - noise at 100 kHz, 1 uA, before (fA/rtHz)
+     - 233.4
+     - 210.1
+     - 239.0
+     - 253.0
+   * - noise at 100 kHz, 1 uA, after (fA/rtHz)
+     - 236.7
+     - 212.7
+     - 242.4
+     - 256.8
+   * - ``f_low`` before (kHz)
+     - 1.68
+     - 1.39
+     - 1.29
+     - 1.94
+   * - ``f_low`` after (kHz)
+     - 1.67
+     - 1.4
+     - 1.27
+     - 1.93
+   * - ``swing_distortion`` before (%)
+     - 0.0669
+     - 0.0680
+     - 0.0354
+     - 0.0863
+   * - ``swing_distortion`` after (%)
+     - 0.0297
+     - 0.0253
+     - 0.0182
+     - 0.0533
+
+The noise rose by 1.2 to 1.5 % and f_low moved by -1.4 to +1.1 %, within 2 %
+of commit aa870de. ``swing_distortion`` fell by 38 to 63 %, which is more than
+2 %, in the direction of less distortion (failure notes 1.25).
+
+Mismatch, with the fixed seeds of the rows (``signoff sim
+signoff/eletia.toml BENCH --corner CORNER --samples 8``, runs ``build/mm``):
+``recovery_mismatch`` 2.62 to 3.14 ms and ``recovery_fall_mismatch`` 1.43 to
+1.54 ms at slow_hot, ``recovery_flash_mismatch`` 3.07 to 3.28 ms at fast, and
+``startup_loop_mismatch`` 1580 to 1681 us at slow_hot, with no operating point
+fallen back, no ``vint`` in the opposite overload and ``outdc`` inside its
+window in every sample.
+
+The eight-element MEPR of ``tests/cases/mepr_eight_elements.patch`` and the
+sixteen-element schematic MEPR ran every bench of the configuration at tt
+with ``--schematic`` (runs ``build/s8`` in a patched copy and ``build/s16``):
+every operating point converged without a fallback or a nodeset warning. With
+sixteen elements every row passes except the stretch rows ``dc_range`` and
+``noise_100k_typical``, as on the drawn MEPR. With eight elements the MEPR is
+a different resistor and its rows move as they should: f_low is 11.7 kHz and
+the noise 468 fA/rtHz at 1 uA, both out of their limits.

@@ -241,6 +241,170 @@ and the clamp stays off. A first gate voltage of 1.9 V clamped 0.3 V too low,
 and the step then failed at slow_hot and fast. The clamp is off in use, since
 its gate sits 0.6 V or more below the largest ``vint`` of the swing row.
 
+1.18 Servo dc gain and the static offset of ``vint``
+----------------------------------------------------
+Operating points of the whole TIA with the extracted MEPR put ``vint`` 18.7,
+19.1, 22.8 and 18.5 mV from ``vmid`` at 1 uA at tt, slow, slow_hot and fast,
+against 3.2, 4.7, 4.2 and 1.8 mV at 0 uA (``ac`` of commit aa870de, runs
+``build/b0`` in a checkout of that commit). Read as a gain, 0.5 V of ``outdc`` for 15 to 19 mV is about
+30 dB, but the five-transistor integrator OTA had a voltage gain of 44 to
+49 dB (hand dc sweeps of the servo OTA alone at each corner). The offset came
+from its output current: the OTA drove ``outdc`` itself and sourced the
+MEPR's 1 uA, which needed an input offset of about 15 mV, 1 uA over the
+transconductance of its pair. The four Ra legs of 0.5 nA added a constant 4 to 6 mV through R1. The
+integrator OTA now has a PMOS input pair of 160u/4u in its own well with a
+20 uA tail, an NMOS mirror and a PMOS source follower (XMf, 40u/2u, 10 uA
+from XMs) that carries the MEPR current, so that the pair sees none of it.
+Ra has eight elements whose legs draw 0.25 nA each (2 nA in all). The OTA's
+gain is 37 to 39 dB at the lowest ``outdc`` and 46 to 48 dB at 1 uA (hand dc sweeps),
+not 60 dB, so the dc loop gain stays well below the 1e9 of note 1.3. ``vint``
+is now 5.89, 5.88,
+6.08 and 1.21 mV from
+``vmid`` at 1 uA (``ac``, runs ``build/r4``, MEPR extracted), held by the row
+``servo_offset``. A 12 pF dominant-pole capacitor on the OTA's first stage
+keeps the integrator loop at 68.5 degrees at tt
+(``stab_servo``, run ``build/r4``); with 0.9 pF it had 26 degrees.
+
+1.19 Servo OTA with a wide NMOS pair and the supply
+---------------------------------------------------
+A first stiffer integrator OTA had a wide NMOS pair with a PMOS mirror. It met the offset, but ``out`` followed ``vdd`` at -42.8 dB at
+100 kHz at tt against -61.4 dB before (hand run of a copy of ``psrr``): the
+gate-drain capacitance of the wide pair coupled the mirror node, which rides
+on ``vdd``, into ``vmid`` and the summing node. The slew path's pair had its
+wells on ``vdd`` and coupled the ripple into ``in`` the same way. The
+integrator pair is now PMOS in its own well with an NMOS mirror, and the slew
+pair's wells sit on their tail. ``supply_rejection`` gives
+-51.4, -49.8,
+-46.9 and -52.7 dB at
+100 kHz (``psrr``, runs ``build/r4``). The figure is higher than the -61.4 dB
+of commit aa870de at tt: the old servo's ripple at ``outdc`` partly cancelled
+the ripple through ``vin``, and the new servo holds ``outdc`` at
+-63 dB, so the path through ``vin`` is left alone.
+
+1.20 Recovery diode pair across Ra
+----------------------------------
+The diode pair of note 3.4 (XMr1 and XMr2, 1u/100u PMOS from ``x`` to ``u``)
+was run again at tt for 1.5 ms with its waveform saved (hand run of a copy of
+``settle`` with the servo of commit aa870de). From the step on, the loop
+cycled from rail to rail with a period of about 42 us: ``vint`` swung
++-1.4 V about ``vmid``, ``u`` from 0 to 2.8 V and back, and ``x`` stayed
+within 30 mV of ``vmid``. While a diode conducted it carried about 1 uA into
+``x``, two hundred times Ra's current, and ``outdc`` slewed at about 45 V/ms.
+``outdc`` passed the 1 uA point by about 0.27 V (1.47 to 2.0 V) before
+``vint`` could leave its rail, because ``in`` trails ``outdc`` by the
+integrator's own time constant, and the proportional path (C2/C1) absorbs only
+about 40 mV of ``vint``. Each half cycle therefore ended in the opposite
+overload, which is case C3 of the design review. The saved waveform shows a
+cycle of about 42 us, not the 8.6 us read before from the spacing of the
+solver's time steps. The path that replaced the diodes is bounded in current and has a dead zone
+(note 1.21).
+
+1.21 Slew path of the servo
+---------------------------
+``servo_slew`` compares ``in`` with ``vin``. Its PMOS pair (4u/2u) shares a
+tail of about 130 nA from one bias unit, and each side sinks 0.7 of the tail
+in XMka and XMkb, so that neither diode XMda nor XMdb conducts while ``in`` is
+within the dead zone of 35.9 mV of ``vin`` at tt
+(26.7 to 43.9 mV
+over the corners, ``stab_path``, runs ``build/r6``). Past it, the excess is
+mirrored into the servo's summing node ``x``, sunk by XMoa for a rising step
+and sourced through XMfb, XMpf and XMob for a falling one, up to
+72.1 nA at tt (63.6 nA at
+slow_hot), about 14 times Ra's small-signal current. The bound keeps the
+overshoot after the overload below the proportional path's 35 to 40 mV (case
+S9). ``in`` leaves ``vin`` by more than the dead zone only while ota_int is
+overloaded, since ota_int holds ``in`` on ``vin`` through Ci while it is
+linear; with the path's output cut, the distortion of the swing row did not
+change (note 1.25), so the path stays off over the linear swing (case S8). The falling
+step is served by the same path, and at slow, where 2 ``vmid`` is above the
+supply, the path works as at the other corners. An output clamp
+(``servo_clamp``) takes the servo current from ``outdc`` once it nears
+vdd - 0.4 V, so a long flash cannot run ``outdc`` out of its window.
+
+1.22 Ra tap feeds and the operating point
+-----------------------------------------
+A first eight-element Ra fed each element's leg from a current source instead
+of the R2 tap, to take the legs' 4 nA off R1. With the feeds, ngspice needed the
+transient fallback for the operating point at some corners with 1 uA, and
+nodesets a little off gave NaN (hand runs of copies of ``ac``). The feeds put a
+current source on every tap, a node the dc loop must balance to picoamperes,
+as in note 1.4. The legs now draw 0.25 nA each from the taps without feeds,
+and gmin stepping converged at every corner with 0 and 1 uA (note 1.24 gives
+the exceptions).
+
+1.23 Four-element Ra after a flash at slow
+------------------------------------------
+With the slew path and the four-element Ra, ``vint`` rang by about 240 mV
+after the flash at slow (hand run of a copy of ``flash``), because Ra's
+conductance rises with the voltage across it and each of four elements took a
+quarter of the swing, which under-damps the servo's lower-cutoff pair while
+``vint`` returns. Eight elements each take an eighth, and the overshoot past
+``vmid`` after the flash is now 5.22 mV at slow, and between -2.36 and
+4.14 mV at the other corners (``flash``, runs ``build/r3``).
+
+1.24 Operating points at slow
+-----------------------------
+At slow the operating point of ``stab_integrator`` fell back to a transient
+run, and ``stab_path`` found none (runs ``build/r1``). In the dead zone the
+gate node ``pf`` of XMob had only XMpf, a diode carrying no current, and the
+leakage of XMfb: at -40 C its conductance was near the 1e-15 S of ``rshunt``,
+and XMob's off state was set by leakage. A pull-up, XMpu (0.5u/130u, about
+5 nA from ``nref``), now holds ``pf`` at ``vdd`` and XMob off. It also took
+6 mV off ``vint`` at fast, where XMob's leakage had flowed into ``x``
+(``servo_offset``, 7.40 mV before and 1.21 mV after,
+runs ``build/r1`` and ``build/r4``).
+
+The operating point at slow stays sensitive to the solver. Hand runs of the
+operating point alone, from the decks of runs ``build/r4``, converged at
+every corner for ``ac`` at 0 and 1 uA, ``noise`` and ``psrr``, while
+``stab_integrator`` fell back with KLU and not with the sparse solver, and
+``stab_differentiator`` the other way round. The model's block deck fell
+back at slow with the sparse solver and converged with KLU, which has no
+noise analysis; with ``noopiter``, which skips the first Newton iterations
+and goes straight into gmin stepping, it converges at every corner (``make
+records``, run ``build/records/model``). At 0.3 uA the operating point of
+``ac`` and ``noise`` converged at tt, slow_hot and fast but fell back at slow
+with either solver, and at 0.35 uA too, not at 0.25 uA. A dc sweep of the
+photocurrent from 0 to 1 uA at slow passes through 0.3 uA smoothly (``in`` on
+``vin``, ``outdc`` 1.438 V), so the working point is there and ngspice's
+homotopies miss it. Raising ``itl1``, the gmin and source steps, lowering
+gmin, skipping the first Newton iterations (``noopiter``), other abstol,
+vntol and reltol, nodesets of the top-level nets only, and nodesets whose
+``vin`` follows the supply did not change one of these fallbacks into a
+convergence. The point at 0.3 uA and slow stands in the pending list; no row
+runs there, and the noise record at 0.3 uA does.
+Where ngspice fell back, the transient run ended in a state outside
+operation, with ``in`` near -0.7 V and ``outdc`` at the bottom of the
+follower's range, so the fallback is not a usable operating point either. Each small-
+signal deck now names the solver with which it converges at every corner, and
+the post-processing fails any run that falls back, so a netlist change that
+moves a deck back into a fallback fails its rows.
+
+``stab_path`` was tried three ways. Forcing the path's current with an offset
+on its input and cancelling it at ``x`` with a copy of the path on ``in`` and
+a current-controlled source found no operating point at slow. A fixed
+cancelling current taken from a sweep of the copy left 0.33 to 0.41 V on
+``vint`` at the 10 and 100 % shares, because a cancelling error of a fraction
+of a nanoampere meets Ra's 0.5 GOhm (runs ``build/r5``), and at slow the
+forced operating points still fell back under every solver option above. The
+bench now keeps the working operating point and adds, for each share, the
+path's transconductance at that share from ``in`` to ``x``, taken from the
+sweep of the copy (``stab_path``, runs ``build/r6``).
+
+1.25 Distortion with eight Ra elements
+--------------------------------------
+``swing_distortion`` fell from 0.0669, 0.0680, 0.0354 and 0.0863 % (commit
+aa870de, runs ``build/b0`` in a checkout of that commit) to 0.0297, 0.0253,
+0.0182 and 0.0533 % at tt, slow, slow_hot and
+fast (``swing``, runs ``build/r4``). This moves the figure by more than 2 %
+from commit aa870de, in the direction of less distortion. At 20 kHz the servo
+still carries about a tenth of the signal, and Ra's conductance grows with the
+voltage across each element: with eight elements each sees an eighth of the
+swing. With four elements and the same servo the figure was 9 % higher than
+before. The slew path adds none of it: with the path's output cut in a copy of
+the ``swing`` deck at tt, THD was 0.0296733 % against 0.0296731 % with the path in
+(hand runs of the deck of run ``build/r1/swing_tt``).
+
 2. Bench failures
 =================
 
@@ -430,6 +594,13 @@ column pitch. The servo's slew through Ra is the lever that is left, and it
 moves fz and with it the lower cutoff, so it is a change of the servo's
 design rather than of the MEPR.
 
+The servo was changed instead (notes 1.18 to 1.25), with the MEPR as drawn.
+At slow_hot the loop is now back 2.95 ms after the step, 0.865 ms of slew and
+2.08 ms of tail, with ``vint`` 12.8 mV from ``vmid`` at 5 ms (``settle``, run
+``build/r3``), and the eight mismatch samples recover in 2.62 to 3.14 ms (run
+``build/mm``). The settling row and the two recovery rows have left the
+pending list.
+
 3.5 Supply ripple through the MEPR's vdd rail
 ---------------------------------------------
 With the drawn MEPR, ``out`` followed ``vdd`` at -33.9 dB at 100 kHz at tt,
@@ -485,4 +656,9 @@ no catch, so the planted fault that moves the model is Ci at half its length,
 which doubles Zt (2.02 MOhm at tt, run ``build/sim_ci`` in a patched copy) and
 the model's Zt with it. The model itself reads the element count from the
 netlist, and its own chord sweep sets nodesets for the elements it finds. The
-shared nodesets still assume 16 elements.
+nodesets of every bench are now written at build time from the netlists
+(``eletia/nodesets.py``), for the nets that both MEPR netlists name alike,
+and with the eight-element schematic of ``tests/cases/mepr_eight_elements.patch``
+every bench ran at tt without a nodeset warning (``signoff sim
+signoff/eletia.toml BENCH --corner tt --schematic``, runs ``build/s8`` in a
+patched copy).

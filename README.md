@@ -29,11 +29,14 @@ The photodiode draws its current out of `in`. The folded-cascode OTA integrates
 it on Ci, the two-stage differentiator turns `vint` back into a flat
 transimpedance Rd Cd / Ci at `out`, and the servo filter drives `outdc` so that
 the MEPR supplies the DC current. The servo is a unity inverter followed by an
-H(s) integrator with gamma = C1/C2 = 64 and a zero from Ra, which is four
-tracking pseudo-resistor elements. Ra's conductance rises with the voltage
-across it, which recovers the loop after a large step, and a clamp on the
-integrator output holds `vint` near 2 `vmid` meanwhile, so that the servo
-inverter stays out of its rail. `vin` and `vmid` are the bias core's 10 uA in
+H(s) integrator with gamma = C1/C2 = 64 and a zero from Ra, which is eight
+tracking pseudo-resistor elements. The integrator OTA drives `outdc` through
+a source follower, so that the MEPR's DC current costs it no input offset.
+After a large step a slew path, off while `in` stays within a dead zone of
+about 30 to 40 mV of `vin`, carries a bounded current of about 70 nA into the
+servo's summing node in either direction, a clamp on the integrator output
+holds `vint` near 2 `vmid` meanwhile, and a clamp on `outdc` keeps it inside
+its window during a long flash. `vin` and `vmid` are the bias core's 10 uA in
 a cascoded resistor string with a 15 us filter, so they do not follow the
 supply.
 
@@ -98,19 +101,7 @@ corner and the planted layout fault caught. The two planted circuit faults of
 `signoff/eletia.toml`, Ci at half its length and the differentiator's Miller
 capacitor at a tenth of its area, are both caught (Zt of 1.83 to 2.27 MOhm, and a phase margin of 32.3 to 36.9 degrees, at every corner).
 
-The settling row and the two recovery rows miss at slow_hot on the drawn
-MEPR. Each gate node of the drawn MEPR has about 13 fF to `vss`, so a step of
-the chain pulls every gate drive down by a few millivolts, and the 150 pA leg
-needs about a millisecond to restore it. `vint` then reaches the 50 mV test of
-a recovered loop only after 5 ms. Three attempts on the layout and a fourth on
-the netlist are recorded in the failure notes, section 3.4, and the rows stand
-in `signoff/pending`. The schematic MEPR meets them, with `vint` 28.6 mV from
-`vmid` at 5 ms and the loop back 4.08 ms after the step at slow_hot (`signoff
-sim signoff/eletia.toml settle --schematic`, run `build/run_sch`).
-
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The main
-configuration ends with SIGNOFF OPEN, because the settling and recovery rows
-at slow_hot stand in `signoff/pending`, which CI prints.
+{RESULTS_TEXT}
 
 ## Use
 

@@ -86,7 +86,10 @@ Load                       5 pF on ``out``, 2 pF on ``outdc``
 The table gives every row of the specification and the project's own rows,
 with the smallest, typical and largest figure over the corners that the row
 names, or over its mismatch samples. It is written by ``eletia/datasheet.py``
-from the sign-off run named in its first line. Every figure comes from ngspice
+from the release run, ``signoff run signoff/eletia.toml --release`` on a
+clean clone of commit 49a569c, made after ``.ci/run`` had passed there with an
+empty HOME. It ended with SIGNOFF PASS, as did ``signoff run
+signoff/mepr.toml --release`` on the same clone. Every figure comes from ngspice
 on the schematic netlists with the MEPR extracted from its layout, except
 ``model_noise``, which compares the model with that netlist. A row at 0 and
 1 uA, or at three temperatures, gives every combination in its range.

@@ -323,7 +323,12 @@ The table lists every finding by its key.
        plots is decimated, and each bench has a time limit that fails its
        row.
      - The settle rows at every corner print ``ring_mv`` and
-       ``settle_pp_mv`` (runs ``build/r3``); the CI time is in section 2.
+       ``settle_pp_mv`` (runs ``build/r3``). ``.ci/run`` on a clean clone
+       with an empty HOME took 1781 s at commit 49a569c (spec check 1509 s),
+       against 1602 s at commit aa870de and the aim of 20 minutes, which is
+       not met; it stands in the pending list. The new rows add three
+       mismatch rows of 8 transient runs each and the slew-path bench at
+       every corner, and no row, corner or sample was dropped.
 
 2. The servo before and after
 =============================

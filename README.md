@@ -51,7 +51,9 @@ columns in a common-centroid order, with dummies at both ends (976 um by
 The table gives every row of the specification and the project's own rows,
 with the smallest, typical (tt) and largest figure over the four locked
 corners, or over a row's mismatch samples. It is written by
-`eletia/datasheet.py` (`make datasheet`) from the `make test` run of `.ci/run` on a clean clone of commit 0baed49 (`signoff run signoff/eletia.toml`), and the datasheet,
+`eletia/datasheet.py` (`make datasheet`) from the release run, `signoff run
+signoff/eletia.toml --release`, made on a clean clone of commit 49a569c after
+`.ci/run` had passed there with an empty HOME, and the datasheet,
 `doc/datasheet.rst`, section 4, holds the same table with the noise breakdown
 and the model's parameters from the same run. The corners are tt (3.3 V,
 27 C), slow (ss, 3.0 V, -40 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs)
@@ -64,44 +66,74 @@ the runs' netlists show the extracted MEPR.
 
 | Row | Corners | Min | Typ (tt) | Max | Limit | Unit | State (source) |
 |---|---|---|---|---|---|---|---|
-| zt_100k | tt, slow, slow_hot, fast | 0.912 | 1.01 / 1.00 | 1.12 | 0.8 to 1.2 | MOhm | met (schematic, MEPR extracted) |
-| f_high | tt, slow, slow_hot, fast | 1.28 | 1.55 / 1.59 | 1.79 | >= 1 | MHz | met (schematic, MEPR extracted) |
-| f_low | tt, slow, slow_hot, fast | 1.29 | 1.68 | 1.94 | 0.8 to 3.2 | kHz | met (schematic, MEPR extracted) |
-| f_low_mismatch | 20 samples at tt | 1.52 |  | 1.78 | 0.8 to 3.2 | kHz | met (schematic, MEPR extracted) |
-| peaking | tt, slow, slow_hot, fast | 0.0263 | 0.0542 / 0.0402 | 0.0921 | <= 1 | dB | met (schematic, MEPR extracted) |
-| noise_100k | tt, slow, slow_hot, fast | 210 | 233 | 253 | <= 300 | fA/rtHz | met (schematic, MEPR extracted) |
-| noise_100k_typical | tt | 233 | 233 | 233 | <= 180 | fA/rtHz | missed, stretch (schematic, MEPR extracted) |
-| settling | tt, slow, slow_hot, fast | 0.00464 | 0.00749 | 0.0175 | <= 10 | mV | no value at a corner, pending (schematic, MEPR extracted, from the runs' post output) |
+| zt_100k | tt, slow, slow_hot, fast | 0.909 | 1.01 / 1.00 | 1.12 | 0.8 to 1.2 | MOhm | met (schematic, MEPR extracted) |
+| f_high | tt, slow, slow_hot, fast | 1.29 | 1.57 / 1.59 | 1.80 | >= 1 | MHz | met (schematic, MEPR extracted) |
+| f_low | tt, slow, slow_hot, fast | 1.27 | 1.67 | 1.93 | 0.8 to 3.2 | kHz | met (schematic, MEPR extracted) |
+| f_low_mismatch | 20 samples at tt | 1.50 |  | 1.77 | 0.8 to 3.2 | kHz | met (schematic, MEPR extracted) |
+| peaking | tt, slow, slow_hot, fast | 0.0163 | 0.0354 / 0.0322 | 0.0665 | <= 1 | dB | met (schematic, MEPR extracted) |
+| noise_100k | tt, slow, slow_hot, fast | 213 | 237 | 257 | <= 300 | fA/rtHz | met (schematic, MEPR extracted) |
+| noise_100k_typical | tt | 237 | 237 | 237 | <= 180 | fA/rtHz | missed, stretch (schematic, MEPR extracted) |
+| settling | tt, slow, slow_hot, fast | 0.00166 | 0.00194 | 0.00928 | <= 10 | mV | met (schematic, MEPR extracted) |
 | dc_range | tt, slow, slow_hot, fast |  |  |  | 0.8 to 1.2 | MOhm | no value, stretch |
-| pulse_typical | tt | 0.957 | 0.957 | 0.957 | 0.8 to 1.2 |  | met (schematic, MEPR extracted) |
-| pulse | tt, slow, slow_hot, fast | 0.864 | 0.957 | 1.08 | 0.8 to 1.2 |  | met (schematic, MEPR extracted) |
+| pulse_typical | tt | 0.947 | 0.947 | 0.947 | 0.8 to 1.2 |  | met (schematic, MEPR extracted) |
+| pulse | tt, slow, slow_hot, fast | 0.856 | 0.947 | 1.07 | 0.8 to 1.2 |  | met (schematic, MEPR extracted) |
 | pm_integrator | tt, slow, slow_hot, fast | 65.0 | 68.1 | 68.4 | >= 45 | deg | met (schematic, MEPR extracted) |
-| pm_differentiator | tt, slow, slow_hot, fast | 91.2 | 98.6 | 107 | >= 45 | deg | met (schematic, MEPR extracted) |
-| pm_servo | tt, slow, slow_hot, fast | 84.4 | 84.8 | 85.3 | >= 45 | deg | met (schematic, MEPR extracted) |
-| startup | tt, slow, slow_hot, fast | 58.0 | 70.6 | 84.3 | <= 100 | us | met (schematic, MEPR extracted) |
-| power | tt | 2.10 | 2.10 | 2.10 | <= 5 | mW | met (schematic, MEPR extracted) |
-| model_noise | tt, slow, slow_hot, fast | 3.19 | 6.29 | 7.19 | <= 20 | % | met (model against schematic, MEPR extracted) |
-| settling_fall | tt, slow, slow_hot, fast | 5.90e-06 | 5.90e-06 | 0.000454 | <= 10 | mV | met (schematic, MEPR extracted) |
+| pm_differentiator | tt, slow, slow_hot, fast | 91.2 | 98.7 | 107 | >= 45 | deg | met (schematic, MEPR extracted) |
+| pm_servo | tt, slow, slow_hot, fast | 67.0 | 68.5 | 70.6 | >= 45 | deg | met (schematic, MEPR extracted) |
+| startup | tt, slow, slow_hot, fast | 54.2 | 71.4 | 84.1 | <= 100 | us | met (schematic, MEPR extracted) |
+| power | tt | 2.26 | 2.26 | 2.26 | <= 5 | mW | met (schematic, MEPR extracted) |
+| model_noise | tt, slow, slow_hot, fast | 1.71 | 4.76 | 5.60 | <= 20 | % | met (model against schematic, MEPR extracted) |
+| settling_fall | tt, slow, slow_hot, fast | 1.97e-05 | 4.05e-05 | 4.05e-05 | <= 10 | mV | met (schematic, MEPR extracted) |
 | startup_slow_ramp | tt, slow, slow_hot, fast | 0 | 0 | 0 | <= 100 | us | met (schematic, MEPR extracted) |
-| startup_high_supply | tt, slow, slow_hot, fast | 58.0 | 78.3 | 84.1 | <= 100 | us | met (schematic, MEPR extracted) |
-| swing_distortion | tt, slow, slow_hot, fast | 0.0354 | 0.0669 | 0.0863 | <= 1 | % | met (schematic, MEPR extracted) |
+| startup_high_supply | tt, slow, slow_hot, fast | 54.2 | 70.9 | 83.1 | <= 100 | us | met (schematic, MEPR extracted) |
+| swing_distortion | tt, slow, slow_hot, fast | 0.0182 | 0.0297 | 0.0533 | <= 1 | % | met (schematic, MEPR extracted) |
 | mepr_chord | tt, slow, slow_hot, fast | 0.386 | 0.421 / 0.481 / 0.546 | 0.573 | <= 1 | V | met (schematic, MEPR extracted) |
-| startup_loop | tt, slow, slow_hot, fast | 947 | 1208 | 1769 | <= 3000 | us | met (schematic, MEPR extracted) |
-| supply_rejection | tt, slow, slow_hot, fast | -62.5 | -61.4 | -56.0 | <= -40 | dB | met (schematic, MEPR extracted) |
-| recovery | tt, slow, slow_hot, fast | 2.95 | 3.43 | 4.29 | <= 5 | ms | no value at a corner, pending (schematic, MEPR extracted, from the runs' post output) |
-| recovery_fall | tt, slow, slow_hot, fast | 1.22 | 1.71 | 3.19 | <= 5 | ms | met (schematic, MEPR extracted) |
-| offset_mismatch | 20 samples at fast | -0.117 |  | 0.620 | -1 to 1 | mV | met (schematic, MEPR extracted) |
-| recovery_mismatch | 8 samples at slow_hot |  |  |  | <= 5 | ms | no value, pending |
+| startup_loop | tt, slow, slow_hot, fast | 990 | 1153 | 1613 | <= 3000 | us | met (schematic, MEPR extracted) |
+| supply_rejection | tt, slow, slow_hot, fast | -52.7 | -51.4 | -46.9 | <= -40 | dB | met (schematic, MEPR extracted) |
+| recovery | tt, slow, slow_hot, fast | 1.87 | 2.08 | 2.95 | <= 5 | ms | met (schematic, MEPR extracted) |
+| recovery_fall | tt, slow, slow_hot, fast | 0.601 | 0.901 | 1.47 | <= 5 | ms | met (schematic, MEPR extracted) |
+| recovery_flash | tt, slow, slow_hot, fast | 1.94 | 2.53 | 3.13 | <= 5 | ms | met (schematic, MEPR extracted) |
+| servo_offset | tt, slow, slow_hot, fast | 1.21 | 5.89 | 6.08 | -10 to 10 | mV | met (schematic, MEPR extracted) |
+| pm_slew_path | tt, slow, slow_hot, fast | 65.6 | 67.1 | 69.0 | >= 45 | deg | met (schematic, MEPR extracted) |
+| recovery_overshoot | tt, slow, slow_hot, fast | -7.28 | -6.04 | -1.43 | <= 50 | mV | met (schematic, MEPR extracted) |
+| recovery_fall_overshoot | tt, slow, slow_hot, fast | -0.759 | 4.19 | 4.27 | <= 50 | mV | met (schematic, MEPR extracted) |
+| recovery_flash_overshoot | tt, slow, slow_hot, fast | -2.36 | 4.14 | 5.22 | <= 50 | mV | met (schematic, MEPR extracted) |
+| offset_mismatch | 20 samples at fast | -0.105 |  | 0.634 | -1 to 1 | mV | met (schematic, MEPR extracted) |
+| recovery_mismatch | 8 samples at slow_hot | 2.62 |  | 3.14 | <= 5 | ms | met (schematic, MEPR extracted) |
+| recovery_fall_mismatch | 8 samples at slow_hot | 1.43 |  | 1.54 | <= 5 | ms | met (schematic, MEPR extracted) |
+| recovery_flash_mismatch | 8 samples at fast | 3.07 |  | 3.28 | <= 5 | ms | met (schematic, MEPR extracted) |
+| startup_loop_mismatch | 8 samples at slow_hot | 1580 |  | 1681 | <= 3000 | us | met (schematic, MEPR extracted) |
 | mepr_chord_mismatch | 20 samples at slow_hot | 0.551 |  | 0.599 | <= 1 | V | met (schematic, MEPR extracted) |
 
-The model meets `model_noise` at every corner (6.3, 6.1, 3.2 and 7.2 % at tt, slow, slow_hot and fast, in the same run; the noise breakdown by source is in the datasheet, section 6). The drawn MEPR
-passes its own configuration, `signoff/mepr.toml`, with SIGNOFF PASS in the
-same run: no DRC error in the kit's deck, an LVS match, the chord row at every
-corner and the planted layout fault caught. The two planted circuit faults of
-`signoff/eletia.toml`, Ci at half its length and the differentiator's Miller
-capacitor at a tenth of its area, are both caught (Zt of 1.83 to 2.27 MOhm, and a phase margin of 32.3 to 36.9 degrees, at every corner).
+The model meets `model_noise` at every corner (4.8, 4.7, 1.7 and 5.6 % at tt,
+slow, slow_hot and fast, in the same run; the noise breakdown by source is in
+the datasheet, section 6). The drawn MEPR passes its own configuration,
+`signoff/mepr.toml`, with SIGNOFF PASS in its release run on the same clone
+(`signoff run signoff/mepr.toml --release`): no DRC error in the kit's deck,
+an LVS match, the chord row at every corner and the planted layout fault
+caught. The two planted circuit faults of `signoff/eletia.toml`, Ci at half
+its length and the differentiator's Miller capacitor at a tenth of its area,
+are both caught (Zt of 1.82 to 2.25 MOhm, and a phase margin of 32.2 to 36.9
+degrees, at every corner).
 
-{RESULTS_TEXT}
+Every binding row of the specification is met at every corner on the drawn
+MEPR, the loop's recovery included: after a 0 to 1 uA step the loop is back in 1.87 to
+2.95 ms, after a 1 to 0 uA step in 0.60 to 1.47 ms, and its slowest mismatch
+sample at slow_hot in 3.14 ms. Against commit aa870de, whose recovery missed at
+slow_hot, the servo's static offset at 1 uA fell from 18.5 to 22.8 mV to 1.2 to
+6.1 mV, f_low moved by at most 1.4 % and the noise at 100 kHz rose by 1.2 to
+1.5 %; the figures per corner are in the eletia design review, section 2, and
+the attempts in the eletia design failures and fixes, sections 1.18 to 1.25.
+
+Both release runs end with SIGNOFF PASS: `signoff run signoff/eletia.toml
+--release` and `signoff run signoff/mepr.toml --release` on a clean clone of
+commit 49a569c, after `.ci/run` had passed there in 1781 s. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `signoff/pending`, which CI
+prints, holds two items of the design review that no row of the
+specification judges: S7, the operating point at 0.3 uA at slow, where ngspice
+falls back to a transient run (no row runs there, and the noise record of the
+datasheet, section 6, therefore stays from the old servo), and S11, CI taking
+30 minutes against an aim of 20.
 
 ## Use
 

@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 1020 -270 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -240 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1020 -210 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -240 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {20 uA tail, gm for 46 dB with the MEPR load, servo noise 1 % of the input} 1050 -300 0 0 0.2 0.2 {}
+T {20 uA tail, sets the pair gm for 46 dB at 1 uA and the servo output noise} 1050 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -240 0 0 {name=Ms
 l=4u
 w=16u
@@ -129,3 +129,5 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 520 250 0 0 {name=l37 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 520 310 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {12 pF, dominant pole, 68 degrees in the loop through C1} 570 220 0 0 0.2 0.2 {}
+T {diode of the PMOS bias, 10 uA from XMb, long for matching} 570 -300 0 0 0.2 0.2 {}
+T {mirror diode, long and wide for a low offset and Vgs} 1050 -40 0 0 0.2 0.2 {}

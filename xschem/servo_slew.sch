@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 1020 510 0 1 {name=l45 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 980 540 0 0 {name=l46 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 540 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {rising step, sinks up to 80 nA, 16 times Ra} 1050 480 0 0 0.2 0.2 {}
+T {rising step, twice the diode: sinks up to 64 to 74 nA, about 14 times Ra} 1050 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 540 0 0 {name=Mfb
 l=10u
 w=4u
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 540 770 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l58 sig_type=std_logic lab=pf}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l59 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {falling step, sources the same bound} 570 740 0 0 0.2 0.2 {}
+T {falling step, sources the same bound less the 5 nA of XMpu} 570 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=Mpu
 l=130u
 w=0.5u
@@ -202,3 +202,8 @@ C {devices/lab_pin.sym} 980 800 0 0 {name=l62 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l63 sig_type=std_logic lab=pf}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {about 5 nA from nref, holds pf at vdd and XMob off in the dead zone, where XMpf alone leaves pf floating on leakage at -40 C} 1050 740 0 0 0.2 0.2 {}
+T {diode of the 130 nA reference, sets nref for the tail and the sink copies} 570 -300 0 0 0.2 0.2 {}
+T {diode of the sink reference, long for matching at 130 nA} 90 220 0 0 0.2 0.2 {}
+T {matches XMda} 570 480 0 0 0.2 0.2 {}
+T {twice XMdb, drives the sourcing mirror} 1530 480 0 0 0.2 0.2 {}
+T {diode of the sourcing mirror, as XMob} 90 740 0 0 0.2 0.2 {}

@@ -41,7 +41,7 @@ current. The servo filter, a unity inverter followed by an integrator with
 gamma = C1/C2 = 64 and a zero from the pseudo-resistor Ra, drives ``outdc`` so
 that the MEPR supplies the DC current and ``vint`` returns to ``vmid``. Its
 integrator OTA drives ``outdc`` through a source follower, so that the MEPR's
-DC current costs no input offset. A slew path, off inside a dead zone of
+DC current no longer sets its input offset. A slew path, off inside a dead zone of
 ``in`` about ``vin``, brings the loop back from an overload with a bounded
 current, and a clamp keeps ``outdc`` inside its window during a long flash.
 
@@ -166,7 +166,9 @@ with a 15 us filter, so they do not follow the supply. The row
 A DC step of the photocurrent drives ``vint`` to its clamp within
 microseconds, because the servo is far slower than the integrator. ``in`` then
 leaves ``vin``, and once it is past the dead zone of the servo's slew path,
-27 to 44 mV, the path carries up to 64 to 74 nA into the servo's summing node,
+27 to 44 mV over the corners, the path carries up to 64 to 74 nA into the
+servo's summing node (``stab_path``, runs ``build/r6``, schematic servo with
+the MEPR extracted),
 about 14 times Ra's small-signal current, in either step direction. The bound keeps
 ``vint`` from being thrown into the opposite overload when it leaves the
 clamp, and the dead zone keeps the path off while ota_int is linear. An output

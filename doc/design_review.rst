@@ -97,7 +97,7 @@ The table lists every finding by its key.
      - medium
      - Ra is eight pseudo-resistor elements whose gates track taps of the
        inverter's feedback resistor, and a slew path with a dead zone on
-       ``in`` against ``vin`` carries up to 72 to 84 nA into the servo's
+       ``in`` against ``vin`` carries up to 64 to 74 nA into the servo's
        summing node while ota_int is overloaded (S8, S9).
      - Rows ``settling``, ``settling_fall``, ``recovery`` and
        ``recovery_fall`` pass at every corner (runs ``build/r3``).
@@ -130,7 +130,7 @@ The table lists every finding by its key.
        between the rails.
      - medium
      - The recovery current is Ra's own and the slew path's, whose current
-       is bounded at 16 times Ra's small-signal current and which stops
+       is bounded at about 14 times Ra's small-signal current and which stops
        inside its dead zone, before ``vint`` returns (S9).
      - Rows ``settling`` (0 to 1 uA) and ``settling_fall`` (1 to 0 uA) pass
        at every corner with the recovery check.
@@ -265,7 +265,9 @@ The table lists every finding by its key.
        either solver (hand runs of the operating point alone), though a dc
        sweep of the photocurrent passes through it smoothly; this stands
        open in the pending list (failure notes 1.24). The mismatch rows and
-       the eight-element MEPR runs are in section 2.
+       the eight-element MEPR runs are in section 2; the schematic MEPR, with
+       16 and with 8 elements, ran at tt only, which the pending list also
+       names.
    * - S8
      - A recovery path that conducts while ota_int is linear adds integral
        gain without proportional gain and under-damps the servo's

@@ -243,6 +243,10 @@ its gate sits 0.6 V or more below the largest ``vint`` of the swing row.
 
 1.18 Servo dc gain and the static offset of ``vint``
 ----------------------------------------------------
+The runs of notes 1.18 to 1.25, the hand runs included, simulate the MEPR
+extracted from its layout, as every TIA bench of the configuration does, and
+the other blocks as schematics.
+
 Operating points of the whole TIA with the extracted MEPR put ``vint`` 18.7,
 19.1, 22.8 and 18.5 mV from ``vmid`` at 1 uA at tt, slow, slow_hot and fast,
 against 3.2, 4.7, 4.2 and 1.8 mV at 0 uA (``ac`` of commit aa870de, runs

@@ -31,12 +31,15 @@ transimpedance Rd Cd / Ci at `out`, and the servo filter drives `outdc` so that
 the MEPR supplies the DC current. The servo is a unity inverter followed by an
 H(s) integrator with gamma = C1/C2 = 64 and a zero from Ra, which is eight
 tracking pseudo-resistor elements. The integrator OTA drives `outdc` through
-a source follower, so that the MEPR's DC current costs it no input offset.
+a source follower, so that the MEPR's DC current no longer sets its input
+offset.
 After a large step a slew path, off while `in` stays within a dead zone of
-about 30 to 40 mV of `vin`, carries a bounded current of about 70 nA into the
-servo's summing node in either direction, a clamp on the integrator output
-holds `vint` near 2 `vmid` meanwhile, and a clamp on `outdc` keeps it inside
-its window during a long flash. `vin` and `vmid` are the bias core's 10 uA in
+27 to 44 mV of `vin`, carries a bounded current of 64 to 74 nA into the
+servo's summing node in either direction (the `stab_path` bench over the four
+corners, schematic servo with the MEPR extracted, runs `build/r6`; the same
+bench ran in the release run below). A clamp on the integrator output holds
+`vint` near 2 `vmid` meanwhile, and a clamp on `outdc` keeps it inside its
+window during a long flash. `vin` and `vmid` are the bias core's 10 uA in
 a cascoded resistor string with a 15 us filter, so they do not follow the
 supply.
 

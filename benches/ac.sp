@@ -2,6 +2,8 @@
 * -----------------------------------------------------------------------------
 * ac.sp  Transimpedance, band edges and peaking
 * -----------------------------------------------------------------------------
+* Run by eletia.smallsignal, which starts it from a swept working point
+* wherever it has a DC current.
 .include ../build/xschem/tia.spice
 .include fixture.inc
 .include ../build/nodesets/ac.inc

@@ -1,12 +1,16 @@
 * -----------------------------------------------------------------------------
 * fixture.inc  Photodiode, tuning current and loads of the TIA
 * -----------------------------------------------------------------------------
-.param idc=0 itune=0.25u
+.param idc=0
 
 * tuning current, drawn from the supply
-* The source loses its current below 0.2 V of headroom, as a mirror output
-* would, so that a supply ramp from 0 V does not force the node.
-Btune   vdd    itune  i = {itune} * tanh(max(v(vdd, itune), 0) / 0.1)
+* Above 1.5 uA it is doubled, as the 2 uA code of the DAC does on chip. The
+* source loses its current below 0.2 V of headroom, as a mirror output
+* would, so that a supply ramp from 0 V does not force the node. A deck that
+* feeds the tuning line itself sets tune_on to 0.
+.param itune_base=0.25u tune_on=1
+.param itune={idc > 1.5u ? 2 * itune_base : itune_base}
+Btune   vdd    itune  i = {tune_on * itune} * tanh(max(v(vdd, itune), 0) / 0.1)
 
 * photodiode: 5 pF with its junction, current source set by the deck
 * A plain junction model clamps in as a real photodiode would, and adds

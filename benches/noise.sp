@@ -2,6 +2,8 @@
 * -----------------------------------------------------------------------------
 * noise.sp  Input-referred noise density with the photodiode current
 * -----------------------------------------------------------------------------
+* Run by eletia.smallsignal, which starts it from a swept working point
+* wherever it has a DC current.
 .include ../build/xschem/tia.spice
 .include fixture.inc
 .include ../build/nodesets/noise.inc

@@ -80,7 +80,7 @@ def from_runs(spec_folder, row):
     bench, figure = row["figure"].split(".", 1)
     found = []
     for folder in sorted(Path(spec_folder, bench).glob("*")):
-        log = folder / "post.log"
+        log = folder / "post.log" if (folder / "post.log").is_file() else folder / "command.log"
         corner = next((name for name in sorted(CORNERS, key=len, reverse=True) if folder.name.startswith(name)), None)
         if corner is None or not log.is_file():
             continue

@@ -7,14 +7,21 @@
 * first against in, from no offset out to either side. The sweep gives the
 * offset of in at which the path carries 1, 10 and 100 % of its full current
 * in each direction, and the path's transconductance there. For each share
-* Gpath adds that transconductance from in to the summing node x, through
-* Ebuf, Cac and Rac, which pass in's small signal and none of its dc level.
-* The operating point stays the working one, with both amplifiers linear,
-* and the loop sees the path as it is at that share. Forcing the path's dc
-* current instead, and taking it out of x again, left ngspice with no
-* operating point at slow without its transient fallback (eletia design
-* failures and fixes, note 1.24). The loop is broken at outdc, where the servo
-* loop through in and the integrator OTA's own loop through C1 both pass.
+* that transconductance is added from in to the summing node x. in's small
+* signal reaches Ipath's control through Ebuf, Cac and Rac, which pass none of
+* its dc level, so the operating point stays the working one, with both
+* amplifiers linear, and the loop sees the path as it is at that share.
+* Forcing the path's dc current instead, and taking it out of x again, left
+* ngspice with no operating point at slow without its transient fallback
+* (eletia design failures and fixes, note 1.24). The loop is broken at outdc,
+* where the servo loop through in and the integrator OTA's own loop through C1
+* both pass.
+*
+* Each ac analysis solves the operating point again, which costs far more
+* than its sweep. A share moves no dc level, so the responses to the two
+* probes and to a unit current into x are solved once each, and every share's
+* loop gain is combined from them by superposition, with the path's current
+* g v(inac) fed back into x.
 .include ../build/xschem/tia.spice
 
 .param idc=1u itune=0.25u
@@ -48,11 +55,11 @@ XCWvint vint   0      cparasitic C=100f
 XCWout  out    0      cparasitic C=50f
 XCWodc  outdc  0      cparasitic C=50f
 
-* the path's transconductance at each share, from in's small signal into x
+* in's small signal without its dc level, and a unit current into x
 Ebuf    inbuf  0      in     0      1
 Cac     inbuf  inac   1meg
 Rac     inac   0      1
-Gpath   0      x      inac   0      0
+Ipath   0      x      dc 0 ac 0
 Exref   xref   0      vmid 0 1
 
 * offsets for each share, from sweeps of a copy on in, which start from no
@@ -108,40 +115,58 @@ let g_source_1   = {$source_plot}.g_source_1
 let g_source_10  = {$source_plot}.g_source_10
 let g_source_100 = {$source_plot}.g_source_100
 
-* each share in turn, its transconductance in the loop
 set shares = ( sink_1 sink_10 sink_100 source_1 source_10 source_100 )
 set gains  = ( $&g_sink_1 $&g_sink_10 $&g_sink_100 $&g_source_1 $&g_source_10 $&g_source_100 )
+
+* voltage injection
+alter @Vprobe[acmag] = 1
+alter @Iprobe[acmag] = 0
+alter @Ipath[acmag] = 0
+ac dec 10 1 1g
+let oa_ac    = v(oa)
+let outdc_ac = v(outdc)
+let inac_ac  = v(inac)
+set voltage_plot = $curplot
+
+* operating point of that analysis, kept by keepopinfo
+setplot previous
+let in     = v(in)
+let vin    = v(vin)
+let vint   = v(vint)
+let vmid   = v(vmid)
+wrdata op.data in vin vint vmid
+let full_na      = {$sweep_plot}.full_na
+let dead_zone_mv = {$sweep_plot}.dead_zone_mv
+wrdata path.data full_na dead_zone_mv
+
+* current injection
+alter @Vprobe[acmag] = 0
+alter @Iprobe[acmag] = 1
+ac dec 10 1 1g
+let probe_ac = i(Vprobe)
+let inac_ac  = v(inac)
+set current_plot = $curplot
+
+* unit current into x
+alter @Iprobe[acmag] = 0
+alter @Ipath[acmag] = 1
+ac dec 10 1 1g
+let oa_ac    = v(oa)
+let outdc_ac = v(outdc)
+let probe_ac = i(Vprobe)
+let inac_ac  = v(inac)
+alter @Ipath[acmag] = 0
+
+* each share in turn, its current gm v(inac) into x
 foreach k 1 2 3 4 5 6
-  alter @Gpath[gain] = $gains[$k]
-
-  alter @Vprobe[acmag] = 1
-  alter @Iprobe[acmag] = 0
-  ac dec 10 1 1g
-  let tv = -v(oa)/v(outdc)
-  set voltage_plot = $curplot
-
-  * operating point of that analysis, kept by keepopinfo
-  setplot previous
-  let in     = v(in)
-  let vin    = v(vin)
-  let vint   = v(vint)
-  let vmid   = v(vmid)
-  let gm_ns  = 1e9 * $gains[$k]
-  wrdata op_$shares[$k].data in vin vint vmid gm_ns
-  if $k eq 1
-    let full_na      = {$sweep_plot}.full_na
-    let dead_zone_mv = {$sweep_plot}.dead_zone_mv
-    wrdata path.data full_na dead_zone_mv
-  end
-
-  alter @Vprobe[acmag] = 0
-  alter @Iprobe[acmag] = 1
-  ac dec 10 1 1g
-  let ib = -i(Vprobe)
+  let gm = $gains[$k]
+  let feedback = 1 - gm * inac_ac
+  let jv = gm * {$voltage_plot}.inac_ac / feedback
+  let tv = -({$voltage_plot}.oa_ac + oa_ac * jv) / ({$voltage_plot}.outdc_ac + outdc_ac * jv)
+  let ji = gm * {$current_plot}.inac_ac / feedback
+  let ib = -({$current_plot}.probe_ac + probe_ac * ji)
   let ti = (1 - ib)/ib
-  alter @Iprobe[acmag] = 0
-
-  let t  = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let t  = (tv*ti - 1)/(tv + ti + 2)
   let re = real(t)
   let im = imag(t)
   wrdata loop_path_$shares[$k].data re im

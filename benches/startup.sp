@@ -33,7 +33,11 @@ let vmid        = v(xdut.vmid)
 wrdata op.data nbias_ota nbias_diff nbias_servo vin vmid
 
 * 10 us ramp
-tran 20n $&stop 0 0.5u
+* The 5 us limit only bounds the loop's slow settling. While the bias lines
+* and the MEPR wake up, in the first 100 us, the solver's own steps stay far
+* below it. The record keeps the solver's points, and eletia.post interpolates
+* each last exit between them.
+tran 20n $&stop 0 5u
 let nbias_ota   = v(xdut.nb_ota)
 let nbias_diff  = v(xdut.nb_diff)
 let nbias_servo = v(xdut.nb_servo)
@@ -41,7 +45,6 @@ let vin         = v(xdut.vin)
 let vmid        = v(xdut.vmid)
 let in          = v(in)
 let vint        = v(xdut.vint)
-linearize nbias_ota nbias_diff nbias_servo vin vmid in vint
 wrdata tran.data nbias_ota nbias_diff nbias_servo vin vmid in vint
 
 .endc

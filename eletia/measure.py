@@ -251,12 +251,24 @@ def settling_time(time, signals, targets, tolerances, start=0.0):
     worst = start
     for name in sorted(signals):
         _, v = _pair(t, signals[name], "time", name)
-        bad = np.nonzero(np.abs(v - targets[name]) > tolerances[name])[0]
+        offset = v - targets[name]
+        bad = np.nonzero(np.abs(offset) > tolerances[name])[0]
         if bad.size and bad[-1] == t.size - 1:
             raise MeasureError(f"{name}: not within tolerance at the end of the run")
         if bad.size:
-            worst = max(worst, t[bad[-1] + 1])
+            worst = max(worst, _exit(t, offset, tolerances[name], bad[-1]))
     return float(worst - start)
+
+
+def _exit(t, offset, tolerance, last):
+    """Instant between samples last and last + 1 where the offset comes back within the tolerance.
+
+    The solver's own time points are far apart once a signal is slow, so the
+    signal is taken as linear between them, as on a finely resampled record.
+    """
+    edge = np.copysign(tolerance, offset[last])
+    share = (offset[last] - edge) / (offset[last] - offset[last + 1])
+    return t[last] + share * (t[last + 1] - t[last])
 
 
 def harmonic_distortion(time, signal, frequency, start, periods, harmonics=5):

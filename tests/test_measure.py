@@ -650,6 +650,25 @@ def test_settling_time_takes_the_slowest_signal_in_both_orders():
     assert other == pytest.approx(expected, rel=1e-3)
 
 
+def test_settling_time_interpolates_between_samples_from_either_side():
+    time = np.array([0.0, 10e-6, 20e-6, 30e-6])
+    for sign in (+1, -1):
+        signal = 1.0 + sign * np.array([1.0, 0.5, 0.0, 0.0])
+        assert measure.settling_time(time, {"a": signal}, {"a": 1.0}, {"a": 0.1}) == pytest.approx(18e-6, rel=1e-9)
+
+
+def test_settling_time_on_sparse_solver_points_matches_a_fine_record():
+    time = np.concatenate(([0.0], np.arange(3e-6, 200e-6, 8e-6)))
+    rising = 1 - np.exp(-time / 20e-6)
+    falling = 1 + 0.5 * np.exp(-time / 10e-6)
+    targets, tolerances = {"a": 1.0, "b": 1.0}, {"a": 0.05, "b": 0.05}
+    expected = -20e-6 * np.log(0.05)
+    one = measure.settling_time(time, {"a": rising, "b": falling}, targets, tolerances)
+    other = measure.settling_time(time, {"a": falling, "b": rising}, targets, tolerances)
+    assert one == pytest.approx(expected, rel=5e-3)
+    assert other == pytest.approx(expected, rel=5e-3)
+
+
 def test_settling_time_of_dead_reference_fails():
     time = np.linspace(0, 100e-6, 1001)
     with pytest.raises(MeasureError):

@@ -38,13 +38,14 @@ set wr_vecnames
 wrdata params.data idc
 
 * chord drop against current, swept down so that the chain starts awake
-dc Vc $&high $&low -2m
+* The chord at 1 uA is interpolated and the resistances come from a spline,
+* so 10 mV steps give the chord of 2 mV steps within 30 uV.
+dc Vc $&high $&low -10m
 let current = -i(Vc)
 let drop = v(c) - v(a2)
 wrdata drop.data current drop
 
 * current noise into a at the test current, and with no current
-op
 noise v(sense) Ib dec 10 1k 10meg
 setplot noise1
 let inoise = onoise_spectrum

@@ -297,9 +297,13 @@ def harmonic_distortion(time, signal, frequency, start, periods, harmonics=5):
 
 
 def slope(x, y, at):
-    """dy/dx at one point, from the neighbouring samples."""
+    """dy/dx at one point, from a cubic spline through the samples.
+
+    The secant of the two neighbouring samples would lean towards the side of
+    the wider gap and carry the rounding of both, which a spline spreads over
+    its neighbours.
+    """
     xs, ys = _pair(x, y, "x", "y")
     if not xs[0] <= at <= xs[-1]:
         raise MeasureError(f"{at:g} lies outside the data, {xs[0]:g} to {xs[-1]:g}")
-    index = int(np.clip(np.searchsorted(xs, at), 1, xs.size - 1))
-    return float((ys[index] - ys[index - 1]) / (xs[index] - xs[index - 1]))
+    return float(CubicSpline(xs, ys)(at, 1))

@@ -700,3 +700,20 @@ def test_harmonic_distortion_rejects_partial_periods():
 def test_slope_of_line():
     x = np.linspace(0, 1e-6, 101)
     assert measure.slope(x, 3e5 * x + 1.2, 0.5e-6) == pytest.approx(3e5)
+
+
+def test_slope_of_a_chord_curve_on_a_coarse_sweep():
+    # drop of a chain of 16 weak-inversion elements, -N UT ln(1 - I/Is)
+    saturation, scale = 1.6e-6, 16 * 0.0257
+    current = saturation * (1 - np.exp(-np.linspace(0, 1.0, 101) / scale))
+    drop = -scale * np.log(1 - current / saturation)
+    for at in (0.0, 1e-6):
+        expected = scale / (saturation - at)
+        assert measure.slope(current, drop, at) == pytest.approx(expected, rel=1e-4)
+        assert measure.slope(current[::-1] * -1, drop[::-1], -at) == pytest.approx(-expected, rel=1e-4)
+
+
+def test_slope_outside_the_data_fails():
+    x = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.slope(x, 2 * x, 2e-6)

@@ -7,9 +7,9 @@ Usage: python3 -m eletia.characterise [FOLDER]
 
 Run from the project root by signoff, once for each corner. FOLDER defaults
 to $SIGNOFF_DIR, which holds the corner's header.spice and cells.spice. The
-block runs of benches/model_blocks.sp set the model's parameters, the TIA's
-own noise deck runs at 1 uA, and the script prints the model's noise against
-it. Everything is also written to model.json in FOLDER for the records.
+block runs of benches/model_amplifiers.sp, model_servo.sp and model_mepr.sp
+set the model's parameters, the TIA's own noise deck runs at 1 uA, and the
+script prints the model's noise against it. Everything is also written to model.json in FOLDER for the records.
 A failed simulation or a missing figure ends with exit status 1.
 """
 
@@ -32,6 +32,7 @@ SWING_GAIN    = 0.9          # fraction of the mid-swing gain that still counts 
 VIN_GUESS     = nodesets.constant("VIN")
 GATE_GUESS    = nodesets.constant("GATE")
 ROOT          = Path.cwd()
+BLOCK_DECKS   = ("model_amplifiers.sp", "model_servo.sp", "model_mepr.sp", "model_chord.sp", "model_swing.sp")
 
 
 # -----------------------------------------------------------------------------
@@ -171,13 +172,14 @@ def block_runs(folder, temperature):
     Path(folder, "tia_passives.spice").write_text("\n".join(top_level_passives(tia)) + "\n")
     Path(folder, "photodiode.spice").write_text("\n".join(photodiode((ROOT / "benches/fixture.inc").read_text())) + "\n")
     Path(folder, "mepr_nodeset.spice").write_text("\n".join(mepr_nodesets(mepr, count)) + "\n")
-    for deck in ("model_blocks.sp", "model_chord.sp", "model_swing.sp"):
+    for deck in BLOCK_DECKS:
         Path(folder, deck).write_text((ROOT / "benches" / deck).read_text())
         ngspice(folder, deck)
 
     op, op_path = read_columns(Path(folder, "op.data"), rows=1), Path(folder, "op.data")
     vmid = float(column(op, "vmid_v", op_path)[0])
-    current = float(column(op, "mepr_i", op_path)[0])
+    op_mepr, op_mepr_path = read_columns(Path(folder, "op_mepr.data"), rows=1), Path(folder, "op_mepr.data")
+    current = float(column(op_mepr, "mepr_i", op_mepr_path)[0])
     if abs(current - TEST_CURRENT) > 0.01 * TEST_CURRENT:
         raise MeasureError(f"MEPR carries {current:g} A against {TEST_CURRENT:g} A")
 
@@ -186,6 +188,11 @@ def block_runs(folder, temperature):
     y_path = Path(folder, "admittances.data")
     y = read_columns(y_path)
     f_ac = column(y, "frequency", y_path)
+    servo_path = Path(folder, "admittances_servo.data")
+    servo = read_columns(servo_path)
+    if column(servo, "frequency", servo_path).size != f_ac.size or not np.allclose(servo["frequency"], f_ac):
+        raise MeasureError(f"{servo_path}: frequency grid differs from {y_path}")
+    y |= {name: values for name, values in servo.items() if name != "frequency"}
     spectra = {}
     for name, vector in (("ota_vin", "e_ota_vin"), ("ota", "e_ota"), ("diff", "e_diff"), ("servo", "e_servo"), ("mepr", "i_mepr")):
         path = Path(folder, f"noise_{name}.data")

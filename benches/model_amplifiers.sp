@@ -1,12 +1,14 @@
-* eletia model parameter runs
+* eletia model amplifier runs
 * -----------------------------------------------------------------------------
-* model_blocks.sp  Block runs that set the model's parameters
+* model_amplifiers.sp  Amplifier and passive block runs for the model
 * -----------------------------------------------------------------------------
 * Run by eletia.characterise in a signoff run folder, which holds the corner's
 * header and cells. The script writes the other two files from the top level
 * and the fixture: the top level's passives on vint, in, out and outdc (Ci and
 * the wire loads) and the photodiode on node in. A node that a block run does
-* not use is tied to ground there.
+* not use is tied to ground there. The MEPR and the servo filter have decks of
+* their own, because each operating point of one deck with every block in it
+* took several times as long as those of the three parts together.
 .include header.spice
 .include cells.spice
 .include tia_passives.spice
@@ -87,56 +89,15 @@ Xpassw  cwv cw 0 0 0 tia_passives
 Vcw2    cw     vin    dc 0 ac 0
 Vpd     in     vin    dc 0 ac 0
 
-* -----------------------------------------------------------------------------
-* MEPR at the test current
-* -----------------------------------------------------------------------------
-* Current noise into a with b held at ac ground, as in the MEPR bench, and
-* the admittance at a from a second copy. Node a sits at vin.
-Btm     vdd    tm     i = {itune} * tanh(max(v(vdd, tm), 0) / 0.1)
-Ibm     vdd    bm     dc {idc} ac 1
-Cbm     bm     0      1u
-Vam     am     vin    0
-Xmn     vdd 0 am bm tm mepr
-Hsense  sense  0      Vam 1
-Bty     vdd    ty     i = {itune} * tanh(max(v(vdd, ty), 0) / 0.1)
-Iby     vdd    by     dc {idc}
-Cby     by     0      1u
-Vay     ay     vin    dc 0 ac 0
-Xmy     vdd 0 ay by ty mepr
-
-* -----------------------------------------------------------------------------
-* Servo filter
-* -----------------------------------------------------------------------------
-* Open loop, with a slow servo on in that holds outdc near the chord at
-* 1 uA. ref takes the reference's vmid, and itune is the MEPR's tuning line
-* as in the top level. The slew path senses vin against itself, so it stays in
-* its dead zone as it does while ota_int is linear.
-Vss     si     sib    dc 0 ac 0
-Bs      sib    0      v = v(vmid) - 0.01 * (v(sof) - v(vin) - 0.5)
-Rsf     so     sof    1meg
-Csf     sof    0      1u
-Xservo  vdd 0 si vmidref so nb_servo ty vin vin servo_filter
-Cls     so     0      2p
-Xpasss  0 0 0 so 0 tia_passives
-
-* noopiter: from the first Newton iterations the operating point of this deck
-* fell back to a transient run at slow (-40 C); straight into gmin stepping it
-* converges at every corner (eletia design failures and fixes, note 1.24).
-.option method=gear reltol=1e-4 noopiter
+* noopiter: from the first Newton iterations the operating point of the deck
+* that held every block fell back to a transient run at slow (-40 C); straight
+* into gmin stepping it converged at every corner (eletia design failures and
+* fixes, note 1.24). keepopinfo keeps the operating point of the first ac
+* analysis, so that no separate op is solved.
+.option method=gear reltol=1e-4 noopiter keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
-
-* operating point
-op
-let vin_v   = v(vin)
-let vmid_v  = v(vmid)
-let oa_v    = v(oa)
-let ox_v    = v(ox)
-let od_v    = v(od)
-let so_v    = v(so)
-let mepr_i  = i(Vam)
-wrdata op.data vin_v vmid_v oa_v ox_v od_v so_v mepr_i
 
 * small-signal responses, one source at a time
 alter @vsa[acmag] = 0
@@ -149,6 +110,15 @@ let a_diff_re = real(v(od) / (v(pd) - v(od)))
 let a_diff_im = imag(v(od) / (v(pd) - v(od)))
 wrdata gains.data a_ota_re a_ota_im a_diff_re a_diff_im
 
+* operating point of that analysis
+setplot previous
+let vin_v   = v(vin)
+let vmid_v  = v(vmid)
+let oa_v    = v(oa)
+let ox_v    = v(ox)
+let od_v    = v(od)
+wrdata op.data vin_v vmid_v oa_v ox_v od_v
+
 alter @vsb[acmag] = 0
 alter @vsd[acmag] = 0
 alter @vx[acmag] = 1
@@ -157,8 +127,6 @@ alter @vfo2[acmag] = 1
 alter @vci[acmag] = 1
 alter @vcw2[acmag] = 1
 alter @vpd[acmag] = 1
-alter @vay[acmag] = 1
-alter @vss[acmag] = 1
 ac dec 20 10 10meg
 let y_ota_re  = real(-i(Vx))
 let y_ota_im  = imag(-i(Vx))
@@ -172,11 +140,7 @@ let y_cw_re   = real(-i(Vcw2))
 let y_cw_im   = imag(-i(Vcw2))
 let y_pd_re   = real(-i(Vpd))
 let y_pd_im   = imag(-i(Vpd))
-let y_mepr_re = real(-i(Vay))
-let y_mepr_im = imag(-i(Vay))
-let h_servo_re = real(v(so) / (v(si) - v(vmid)))
-let h_servo_im = imag(v(so) / (v(si) - v(vmid)))
-wrdata admittances.data y_ota_re y_ota_im y_in_re y_in_im y_fb_re y_fb_im y_ci_re y_ci_im y_cw_re y_cw_im y_pd_re y_pd_im y_mepr_re y_mepr_im h_servo_re h_servo_im
+wrdata admittances.data y_ota_re y_ota_im y_in_re y_in_im y_fb_re y_fb_im y_ci_re y_ci_im y_cw_re y_cw_im y_pd_re y_pd_im
 
 * input-referred noise of the followers
 alter @vx[acmag] = 0
@@ -185,8 +149,6 @@ alter @vfo2[acmag] = 0
 alter @vci[acmag] = 0
 alter @vcw2[acmag] = 0
 alter @vpd[acmag] = 0
-alter @vay[acmag] = 0
-alter @vss[acmag] = 0
 alter @vsa[acmag] = 1
 noise v(oa) Vsa dec 20 100 10meg
 setplot previous
@@ -204,19 +166,5 @@ noise v(od) Vsd dec 20 100 10meg
 setplot previous
 let e_diff = inoise_spectrum
 wrdata noise_diff.data e_diff
-alter @vsd[acmag] = 0
-
-* servo output noise, and MEPR current noise into a
-alter @vss[acmag] = 1
-noise v(so) Vss dec 20 100 10meg
-setplot previous
-let e_servo = onoise_spectrum
-wrdata noise_servo.data e_servo
-alter @vss[acmag] = 0
-noise v(sense) Ibm dec 20 100 10meg
-setplot previous
-let i_mepr = onoise_spectrum
-wrdata noise_mepr.data i_mepr
-
 .endc
 .end

@@ -18,7 +18,10 @@ Iph     in     0      pwl(0 {idc} {edge-rise/2} {idc} {edge+rise/2} {idc+amplitu
 set wr_singlescale
 set wr_vecnames
 wrdata params.data amplitude edge
-tran 5n 40u
+* Without a step limit of its own, ngspice held the steps at the 5 ns output
+* step through the quiet 20 us before the edge. The edges are breakpoints of
+* the source, and 50 ns steps resolve the response 1.5 to 3 us after them.
+tran 5n 40u 0 50n
 let out = v(out)
 wrdata tran.data out
 .endc

@@ -3,25 +3,25 @@
 * stab_path.sp  Servo loop gain with the slew path at 1, 10 and 100 % of its
 *               current
 * -----------------------------------------------------------------------------
-* A copy of the slew path, Xscan, whose output goes to a fixed node, is swept
-* first against in, from no offset out to either side. The sweep gives the
-* offset of in at which the path carries 1, 10 and 100 % of its full current
-* in each direction, and the path's transconductance there. For each share
-* that transconductance is added from in to the summing node x. in's small
-* signal reaches Ipath's control through Ebuf, Cac and Rac, which pass none of
-* its dc level, so the operating point stays the working one, with both
-* amplifiers linear, and the loop sees the path as it is at that share.
-* Forcing the path's dc current instead, and taking it out of x again, left
-* ngspice with no operating point at slow without its transient fallback
-* (eletia design failures and fixes, note 1.24). The loop is broken at outdc,
-* where the servo loop through in and the integrator OTA's own loop through C1
-* both pass.
+* Two copies of the slew path, Xsource and Xsink, whose outputs go to a fixed
+* node, are swept first against in by one source, each from no offset out to
+* its own side. The sweep gives the offset of in at which the path carries 1,
+* 10 and 100 % of its full current in each direction, and the path's
+* transconductance there. For each share that transconductance is added from
+* in to the summing node x, with in's small signal taken through Ebuf, Cac and
+* Rac, which pass none of its dc level. The operating point stays the working
+* one, with both amplifiers linear, and the loop sees the path as it is at
+* that share. Forcing the path's dc current instead, and taking it out of x
+* again, left ngspice with no operating point at slow without its transient
+* fallback (eletia design failures and fixes, note 1.24). The loop is broken
+* at outdc, where the servo loop through in and the integrator OTA's own loop
+* through C1 both pass.
 *
-* Each ac analysis solves the operating point again, which costs far more
-* than its sweep. A share moves no dc level, so the responses to the two
-* probes and to a unit current into x are solved once each, and every share's
-* loop gain is combined from them by superposition, with the path's current
-* g v(inac) fed back into x.
+* Each ac analysis solves the operating point again, which costs far more than
+* its sweep. A share moves no dc level, so the responses to the two probes and
+* to a unit current into x are solved once each, and every share's loop gain
+* is combined from them by superposition, with the path's current gm v(inac)
+* fed back into x.
 .include ../build/xschem/tia.spice
 
 .param idc=1u itune=0.25u
@@ -62,12 +62,15 @@ Rac     inac   0      1
 Ipath   0      x      dc 0 ac 0
 Exref   xref   0      vmid 0 1
 
-* offsets for each share, from sweeps of a copy on in, which start from no
-* offset and go out to either side
-Vscanoff ssense1 in   dc 0
-Vscanneg ssense1 ssense dc 0
-Xscan   vdd 0 ssense vin ssum nb_servo servo_slew
-Vscan   ssum   xref   dc 0
+* offsets for each share, from one sweep of two copies on in, each starting
+* from no offset and going out to its own side
+Vsweep  sweep  0      dc 0
+Esource ssource in    sweep  0      1
+Esink   in     ssink  sweep  0      1
+Xsource vdd 0 ssource vin sumsource nb_servo servo_slew
+Vsource sumsource xref dc 0
+Xsink   vdd 0 ssink vin sumsink nb_servo servo_slew
+Vsink   sumsink xref  dc 0
 
 .include ../build/nodesets/stab_path.inc
 
@@ -83,37 +86,31 @@ set wr_singlescale
 set wr_vecnames
 
 * path current against the offset of its input from in, with the loop held;
-* the source side first, then the sink side, where the offset is -Vscanneg
-dc Vscanoff 0 0.2 5m
-let path  = i(Vscan)
-let slope = deriv(path)
-let source_100 = path[length(path) - 1]
-let g_source_100 = slope[length(slope) - 1]
-let source_1   = 0.01 * source_100
-let source_10  = 0.1 * source_100
-meas dc off_source_1 when path=$&source_1 cross=1
-meas dc off_source_10 when path=$&source_10 cross=1
-meas dc g_source_1 find slope at=$&off_source_1
-meas dc g_source_10 find slope at=$&off_source_10
-set source_plot = $curplot
-
-dc Vscanneg 0 0.2 5m
-let path  = i(Vscan)
-let slope = -deriv(path)
-let sink_100 = path[length(path) - 1]
-let g_sink_100 = slope[length(slope) - 1]
-let sink_1   = 0.01 * sink_100
-let sink_10  = 0.1 * sink_100
-meas dc neg_sink_1 when path=$&sink_1 cross=1
-meas dc neg_sink_10 when path=$&sink_10 cross=1
-meas dc g_sink_1 find slope at=$&neg_sink_1
-meas dc g_sink_10 find slope at=$&neg_sink_10
-let full_na      = 1e9 * min(abs(sink_100), {$source_plot}.source_100)
-let dead_zone_mv = 1e3 * min(neg_sink_1, {$source_plot}.off_source_1)
+* the source side on Xsource, the sink side on Xsink, whose offset is -v(sweep)
+dc Vsweep 0 0.2 5m
+let source_path  = i(Vsource)
+let source_slope = deriv(source_path)
+let sink_path    = i(Vsink)
+let sink_slope   = -deriv(sink_path)
+let source_100   = source_path[length(source_path) - 1]
+let g_source_100 = source_slope[length(source_slope) - 1]
+let sink_100     = sink_path[length(sink_path) - 1]
+let g_sink_100   = sink_slope[length(sink_slope) - 1]
+let source_1     = 0.01 * source_100
+let source_10    = 0.1 * source_100
+let sink_1       = 0.01 * sink_100
+let sink_10      = 0.1 * sink_100
+meas dc off_source_1 when source_path=$&source_1 cross=1
+meas dc off_source_10 when source_path=$&source_10 cross=1
+meas dc g_source_1 find source_slope at=$&off_source_1
+meas dc g_source_10 find source_slope at=$&off_source_10
+meas dc neg_sink_1 when sink_path=$&sink_1 cross=1
+meas dc neg_sink_10 when sink_path=$&sink_10 cross=1
+meas dc g_sink_1 find sink_slope at=$&neg_sink_1
+meas dc g_sink_10 find sink_slope at=$&neg_sink_10
+let full_na      = 1e9 * min(abs(sink_100), source_100)
+let dead_zone_mv = 1e3 * min(neg_sink_1, off_source_1)
 set sweep_plot = $curplot
-let g_source_1   = {$source_plot}.g_source_1
-let g_source_10  = {$source_plot}.g_source_10
-let g_source_100 = {$source_plot}.g_source_100
 
 set shares = ( sink_1 sink_10 sink_100 source_1 source_10 source_100 )
 set gains  = ( $&g_sink_1 $&g_sink_10 $&g_sink_100 $&g_source_1 $&g_source_10 $&g_source_100 )

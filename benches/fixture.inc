@@ -17,6 +17,7 @@ Dpd     0      in     photodiode
 .model photodiode d (is=1e-16 n=1.0 cjo=0.2p)
 
 * device under test and its loads
-Xdut    vdd 0 in itune out outdc tia
+* nbias_dac stays open, as it does wherever the TIA runs without its DAC.
+Xdut    vdd 0 in itune out outdc nbias_dac tia
 Cout    out    0      5p
 Coutdc  outdc  0      2p

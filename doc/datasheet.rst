@@ -50,16 +50,17 @@ current, and a clamp keeps ``outdc`` inside its window during a long flash.
 
 The pins of the top level ``tia`` are listed below.
 
-=========  =========  ====================================================
-Pin        Direction  Function
-=========  =========  ====================================================
-``vdd``    supply     3.0 to 3.6 V
-``vss``    supply     ground and substrate
-``in``     input      photodiode cathode, held at ``vin`` (about 1.25 V)
-``itune``  input      MEPR and Ra tuning current, 0.25 uA into the pin
-``out``    output     signal, quiescent at ``vmid``, falls with photocurrent
-``outdc``  output     servo output, ``vin`` plus the MEPR chord
-=========  =========  ====================================================
+=============  =========  ========================================================
+Pin            Direction  Function
+=============  =========  ========================================================
+``vdd``        supply     3.0 to 3.6 V
+``vss``        supply     ground and substrate
+``in``         input      photodiode cathode, held at ``vin`` (about 1.25 V)
+``itune``      input      MEPR and Ra tuning current, 0.25 uA into the pin
+``out``        output     signal, quiescent at ``vmid``, falls with photocurrent
+``outdc``      output     servo output, ``vin`` plus the MEPR chord
+``nbias_dac``  output     10 uA bias line of the tuning DAC, no current while open
+=============  =========  ========================================================
 
 3. Operating conditions
 =======================

@@ -2,7 +2,7 @@
 # Makefile  Netlists, benches and tests of the eletia front end
 # -----------------------------------------------------------------------------
 
-CELLS      := bias ota_int diff_amp servo_filter mepr tia
+CELLS      := bias ota_int diff_amp servo_filter mepr tia tune_dac tia_dac
 SCHEMATIC  := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 SET_DECKS  := $(shell grep -l 'build/nodesets/' benches/*.sp)
@@ -16,7 +16,7 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all netlists layout picture pulse records datasheet signoff pytest test clean \
-        plots build/plots/ac build/plots/noise build/records/model build/records/noise
+        plots build/plots/ac build/plots/noise build/plots/dac build/records/model build/records/noise
 
 all: netlists layout
 
@@ -77,13 +77,19 @@ build/plots/noise: netlists layout
 	signoff sim signoff/eletia.toml noise --corner tt --at idc=0,1e-6 \
 	    --samples 0 -j 2 --out $@
 
+build/plots/dac: netlists layout
+	signoff sim signoff/eletia.toml dac --corner tt --samples 0 -j 1 --out $@
+
 doc/zt.png: build/plots/ac doc/plots.py
 	$(PYTHON) doc/plots.py zt build/plots/ac --out $@
 
 doc/noise.png: build/plots/noise doc/plots.py
 	$(PYTHON) doc/plots.py noise build/plots/noise --out $@
 
-plots: doc/zt.png doc/noise.png
+doc/dac.png: build/plots/dac doc/plots.py
+	$(PYTHON) doc/plots.py dac build/plots/dac/spec/dac/tt --out $@
+
+plots: doc/zt.png doc/noise.png doc/dac.png
 
 # -----------------------------------------------------------------------------
 # Model records

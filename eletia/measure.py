@@ -291,3 +291,24 @@ def slope(x, y, at):
         raise MeasureError(f"{at:g} lies outside the data, {xs[0]:g} to {xs[-1]:g}")
     index = int(np.clip(np.searchsorted(xs, at), 1, xs.size - 1))
     return float((ys[index] - ys[index - 1]) / (xs[index] - xs[index - 1]))
+
+
+# -----------------------------------------------------------------------------
+# Current DAC linearity
+# -----------------------------------------------------------------------------
+
+def dac_linearity(current):
+    """Endpoint LSB, and DNL and INL in LSB at every code, of a DAC's output at codes 0 to N-1.
+
+    DNL[k] belongs to the step from code k to k+1. INL is taken against the
+    straight line through the first and the last code.
+    """
+    levels = _vector(current, "current")
+    if levels.size < 3:
+        raise MeasureError("current: need at least three codes")
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
+    if lsb <= 0:
+        raise MeasureError(f"current: the last code is not above the first ({levels[-1] - levels[0]:g})")
+    steps = np.diff(levels) / lsb
+    inl = (levels - levels[0]) / lsb - np.arange(levels.size)
+    return float(lsb), steps - 1.0, inl

@@ -681,3 +681,60 @@ def test_harmonic_distortion_rejects_partial_periods():
 def test_slope_of_line():
     x = np.linspace(0, 1e-6, 101)
     assert measure.slope(x, 3e5 * x + 1.2, 0.5e-6) == pytest.approx(3e5)
+
+
+# -----------------------------------------------------------------------------
+# Current DAC linearity
+# -----------------------------------------------------------------------------
+
+LSB = 3.25e-9
+
+
+def dac_output(errors=None, codes=256, offset=0.0):
+    """Ideal output in A with per-code errors in LSB."""
+    levels = offset + LSB * np.arange(codes, dtype=float)
+    for code, error in (errors or {}).items():
+        levels[code] += error * LSB
+    return levels
+
+
+def test_dac_linearity_of_an_ideal_dac_with_offset():
+    lsb, dnl, inl = measure.dac_linearity(dac_output(offset=2e-12))
+    assert lsb == pytest.approx(LSB, rel=1e-12)
+    assert dnl.size == 255 and inl.size == 256
+    assert np.max(np.abs(dnl)) < 1e-9 and np.max(np.abs(inl)) < 1e-9
+
+
+def test_dac_linearity_of_one_raised_code():
+    lsb, dnl, inl = measure.dac_linearity(dac_output({128: 0.3}))
+    assert lsb == pytest.approx(LSB, rel=1e-12)
+    assert dnl[127] == pytest.approx(0.3, abs=1e-9)
+    assert dnl[128] == pytest.approx(-0.3, abs=1e-9)
+    assert inl[128] == pytest.approx(0.3, abs=1e-9)
+    assert np.max(np.abs(np.delete(dnl, [127, 128]))) < 1e-9
+
+
+def test_dac_linearity_takes_the_endpoint_line():
+    # a raised last code tilts the line: LSB grows by 1/255 of an LSB
+    lsb, dnl, inl = measure.dac_linearity(dac_output({255: 1.0}))
+    assert lsb == pytest.approx(LSB * 256 / 255, rel=1e-12)
+    assert inl[0] == 0 and inl[-1] == pytest.approx(0, abs=1e-9)
+    assert inl[128] == pytest.approx(128 * 255 / 256 - 128, abs=1e-9)
+
+
+def test_dac_linearity_of_a_missing_code():
+    _, dnl, _ = measure.dac_linearity(dac_output({k: -1.0 for k in range(128, 256)} | {255: 0.0}))
+    assert dnl[127] + 1 < 0.01
+
+
+def test_dac_linearity_fails_on_a_falling_output():
+    with pytest.raises(MeasureError, match="not above"):
+        measure.dac_linearity(-dac_output())
+    with pytest.raises(MeasureError):
+        measure.dac_linearity(np.full(256, LSB))
+
+
+@pytest.mark.parametrize("current", [[], [1e-9, 2e-9], [0.0, np.nan, 2e-9], "garbled", [[0.0, 1e-9], [2e-9, 3e-9]]])
+def test_dac_linearity_fails_on_missing_or_garbled_input(current):
+    with pytest.raises(MeasureError):
+        measure.dac_linearity(current)

@@ -32,6 +32,8 @@ VINT_LIMIT_V    = 50e-3
 OVERLOAD_V      = 0.5                         # vint from vmid
 OUTDC_FLOOR_V   = 0.1                         # below vin
 OUTDC_CEILING_V = 0.3                         # below vdd
+DAC_CODES       = 256
+DAC_NOMINAL     = 77
 
 
 # -----------------------------------------------------------------------------
@@ -357,7 +359,35 @@ def swing(folder):
     }
 
 
-BENCHES = {"ac": ac, "noise": noise, "stability": stability, "psrr": psrr, "pulse": pulse, "settle": settle, "flash": flash, "power": power, "startup": startup, "mepr": mepr, "swing": swing}
+def dac_codes(folder):
+    """Output and supply current of the DAC at codes 0 to 255, in A, from the deck's table."""
+    table, path = _table(folder, "dac.data", rows=DAC_CODES)
+    code = column(table, "code", path)
+    if code.size != DAC_CODES or not np.array_equal(code, np.arange(DAC_CODES)):
+        raise MeasureError(f"{path}: codes are not 0 to {DAC_CODES - 1}, one a row")
+    output, supply = column(table, "iout", path), column(table, "isupply", path)
+    for name, values in (("iout", output), ("isupply", supply)):
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path}: {name} holds a value that is not finite")
+    return output, supply
+
+
+def dac(folder):
+    """Endpoint LSB, largest DNL and INL, smallest step, supply and nominal output of the tuning DAC."""
+    output, supply = dac_codes(folder)
+    lsb, dnl, inl = measure.dac_linearity(output)
+    return {
+        "lsb": lsb * 1e9,
+        "dnl": float(np.max(np.abs(dnl))),
+        "inl": float(np.max(np.abs(inl))),
+        "min_step": float(np.min(dnl + 1.0)),
+        "supply_ua": float(np.max(supply)) * 1e6,
+        "nominal_ua": float(output[DAC_NOMINAL]) * 1e6,
+        "range": float(output[-1] / output[DAC_NOMINAL]),
+    }
+
+
+BENCHES = {"ac": ac, "noise": noise, "stability": stability, "psrr": psrr, "pulse": pulse, "settle": settle, "flash": flash, "power": power, "startup": startup, "mepr": mepr, "swing": swing, "dac": dac}
 
 
 def main(argv):

@@ -334,3 +334,78 @@ def test_main_fails_on_a_bad_log_or_none(tmp_path, capsys):
     assert post.main(["post", "ac", str(tmp_path)]) == 1
     error = capsys.readouterr()
     assert "transient run" in error.err and "zt_100k" not in error.out
+
+
+# -----------------------------------------------------------------------------
+# Tuning DAC
+# -----------------------------------------------------------------------------
+
+DAC_LSB = 3.25e-9
+
+
+def dac_folder(folder, errors=None, supply=None, codes=256):
+    levels = DAC_LSB * np.arange(codes, dtype=float)
+    for code, error in (errors or {}).items():
+        levels[code] += error * DAC_LSB
+    supply = np.full(codes, 11e-6) if supply is None else supply
+    write(folder, "dac.data", {"code": np.arange(codes, dtype=float), "iout": levels, "isupply": supply})
+    return folder
+
+
+def test_dac_figures_in_their_units(tmp_path):
+    supply = np.full(256, 11e-6)
+    supply[200] = 12.5e-6
+    figures = post.dac(dac_folder(tmp_path, {128: 0.3}, supply))
+    assert figures["lsb"] == pytest.approx(3.25, rel=1e-6)
+    assert figures["dnl"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["inl"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["min_step"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["supply_ua"] == pytest.approx(12.5, rel=1e-6)
+    assert figures["nominal_ua"] == pytest.approx(77 * 3.25e-3, rel=1e-6)
+    assert figures["range"] == pytest.approx(255 / 77, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.45), (-0.45, 0.2)])
+def test_dac_takes_the_largest_nonlinearity_of_either_sign(tmp_path, first, second):
+    figures = post.dac(dac_folder(tmp_path, {60: first, 190: second}))
+    assert figures["dnl"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["inl"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["min_step"] == pytest.approx(0.55, abs=1e-6)
+
+
+def test_dac_min_step_goes_negative_where_the_output_falls(tmp_path):
+    figures = post.dac(dac_folder(tmp_path, {128: -1.4}))
+    assert figures["min_step"] == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_dac_case_run_at_tt():
+    # the figures that the run printed
+    figures = post.dac(CASES / "dac_tt")
+    printed = {"lsb": 3.3126, "dnl": 0.002282, "inl": 0.0014109, "min_step": 0.99772,
+               "supply_ua": 11.044, "nominal_ua": 0.25507, "range": 3.3117}
+    for name, value in printed.items():
+        assert figures[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_dac_fails_on_a_missing_code_row_or_a_garbled_line(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        post.dac(tmp_path)
+    dac_folder(tmp_path, codes=255)
+    with pytest.raises(MeasureError, match="rows"):
+        post.dac(tmp_path)
+    write(tmp_path, "dac.data", {"code": np.r_[np.arange(100.0), np.arange(101.0, 257.0)],
+                                 "iout": DAC_LSB * np.arange(256.0), "isupply": np.full(256, 11e-6)})
+    with pytest.raises(MeasureError, match="codes"):
+        post.dac(tmp_path)
+    dac_folder(tmp_path)
+    lines = (tmp_path / "dac.data").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "dac.data").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="line 101"):
+        post.dac(tmp_path)
+
+
+def test_dac_fails_on_a_falling_output(tmp_path):
+    write(tmp_path, "dac.data", {"code": np.arange(256.0), "iout": -DAC_LSB * np.arange(256.0), "isupply": np.full(256, 11e-6)})
+    with pytest.raises(MeasureError):
+        post.dac(tmp_path)

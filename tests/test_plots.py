@@ -42,6 +42,12 @@ def noise_run(root):
     return root
 
 
+def dac_run(root, codes=256):
+    code = np.arange(codes, dtype=float)
+    write(root / "dac.data", {"code": code, "iout": 3.25e-9 * code + 1e-11 * np.sin(code), "isupply": np.full(codes, 11e-6)})
+    return root
+
+
 def plot(name, run, png):
     return subprocess.run([sys.executable, str(SCRIPT), name, str(run), "--out", str(png)],
                           capture_output=True, text=True)
@@ -67,9 +73,25 @@ def test_noise_plot(tmp_path):
     assert written(tmp_path / "noise.png")
 
 
+def test_dac_plot(tmp_path):
+    result = plot("dac", dac_run(tmp_path / "tt"), tmp_path / "dac.png")
+    assert result.returncode == 0, result.stderr
+    assert written(tmp_path / "dac.png")
+
+
 # -----------------------------------------------------------------------------
 # Broken runs
 # -----------------------------------------------------------------------------
+
+def test_dac_plot_of_a_short_or_missing_run(tmp_path):
+    result = plot("dac", dac_run(tmp_path / "tt", codes=200), tmp_path / "dac.png")
+    assert result.returncode != 0
+    assert "rows" in result.stderr
+    result = plot("dac", tmp_path / "nothing", tmp_path / "dac.png")
+    assert result.returncode != 0
+    assert "no such run folder" in result.stderr
+    assert not (tmp_path / "dac.png").exists()
+
 
 def test_missing_run_folder(tmp_path):
     run = ac_run(tmp_path / "ac")

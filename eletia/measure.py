@@ -307,3 +307,24 @@ def slope(x, y, at):
     if not xs[0] <= at <= xs[-1]:
         raise MeasureError(f"{at:g} lies outside the data, {xs[0]:g} to {xs[-1]:g}")
     return float(CubicSpline(xs, ys)(at, 1))
+
+
+# -----------------------------------------------------------------------------
+# Current DAC linearity
+# -----------------------------------------------------------------------------
+
+def dac_linearity(current):
+    """Endpoint LSB, and DNL and INL in LSB at every code, of a DAC's output at codes 0 to N-1.
+
+    DNL[k] belongs to the step from code k to k+1. INL is taken against the
+    straight line through the first and the last code.
+    """
+    levels = _vector(current, "current")
+    if levels.size < 3:
+        raise MeasureError("current: need at least three codes")
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
+    if lsb <= 0:
+        raise MeasureError(f"current: the last code is not above the first ({levels[-1] - levels[0]:g})")
+    steps = np.diff(levels) / lsb
+    inl = (levels - levels[0]) / lsb - np.arange(levels.size)
+    return float(lsb), steps - 1.0, inl

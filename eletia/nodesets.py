@@ -41,7 +41,7 @@ BLOCKS = {
     "diff_amp":     {"in": "VMID", "ref": "VMID"},
     "mepr":         {"a": "VIN", "b": "a + CHORD"},
     "mepr_element": {"g": "hi - GATE", "d": "hi", "e": "0"},
-    "tune_dac":     {"nbias": "0.77", "pg": "vdd - 0.85", "itune": "0.3",
+    "tune_dac":     {"nbias": "0.8", "pg": "vdd - 0.95", "ref": "vdd - 0.95", "itune": "0.5",
                      "ns1": "0.095", "ns2": "0.053", "ns3": "0.023"},
 }
 

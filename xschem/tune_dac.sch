@@ -17,6 +17,67 @@ C {devices/ipin.sym} -440 -60 0 0 {name=p9 lab=code2}
 C {devices/ipin.sym} -440 -30 0 0 {name=p10 lab=code1}
 C {devices/ipin.sym} -440 0 0 0 {name=p11 lab=code0}
 C {devices/iopin.sym} -440 30 0 0 {name=p12 lab=itune}
+T {Gate line buffer: 1.7 uA slews the 30 pF of unit gates on pg, which 208 nA took 180 us to pull down} 0 -750 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 -600 0 0 {name=MBT
+l=4u
+w=4u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 -630 0 1 {name=l901 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=l902 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 60 -570 0 1 {name=l903 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 -600 0 1 {name=l904 sig_type=std_logic lab=vss}
+T {buffer tail, 2 fingers of the line diode, 1.7 uA} 90 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -600 0 0 {name=MBA
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 540 -630 0 1 {name=l905 sig_type=std_logic lab=mir}
+C {devices/lab_pin.sym} 500 -600 0 0 {name=l906 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 540 -570 0 1 {name=l907 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 540 -600 0 1 {name=l908 sig_type=std_logic lab=vss}
+T {input on ref, 10u/2u near weak inversion for a small offset} 570 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -600 0 0 {name=MBB
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -630 0 1 {name=l909 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l910 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1020 -570 0 1 {name=l911 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1020 -600 0 1 {name=l912 sig_type=std_logic lab=vss}
+T {follower input on pg, matched to MBA} 1050 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -600 0 0 {name=MBP1
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -630 0 1 {name=l913 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1460 -600 0 0 {name=l914 sig_type=std_logic lab=mir}
+C {devices/lab_pin.sym} 1500 -570 0 1 {name=l915 sig_type=std_logic lab=mir}
+C {devices/lab_pin.sym} 1500 -600 0 1 {name=l916 sig_type=std_logic lab=vdd}
+T {mirror diode, 4u/4u keeps its Vsg below the units' so MBP2 stays saturated} 1530 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -600 0 0 {name=MBP2
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -630 0 1 {name=l917 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1940 -600 0 0 {name=l918 sig_type=std_logic lab=mir}
+C {devices/lab_pin.sym} 1980 -570 0 1 {name=l919 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1980 -600 0 1 {name=l920 sig_type=std_logic lab=vdd}
+T {mirror output drives pg, whose gates and CG make the dominant pole} 2010 -660 0 0 0.2 0.2 {}
 T {Bias line to the unit current: 10 uA over 48 into the reference diode} 0 -350 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -240 0 0 {name=MNB
 l=4u
@@ -37,7 +98,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 -270 0 1 {name=l5 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=l5 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 500 -240 0 0 {name=l6 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 540 -210 0 1 {name=l7 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 540 -240 0 1 {name=l8 sig_type=std_logic lab=vss}
@@ -86,10 +147,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 2460 -270 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2420 -240 0 0 {name=l22 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 2460 -210 0 1 {name=l23 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2420 -240 0 0 {name=l22 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 2460 -210 0 1 {name=l23 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 2460 -240 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {reference diode, 16x unit 1 of 4, 208 nA in all} 2490 -300 0 0 0.2 0.2 {}
+T {reference diode, 16x unit 1 of 4, 208 nA in all, on ref} 2490 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 20 0 0 {name=MPR2
 l=100u
 w=8u
@@ -98,8 +159,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -10 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 20 0 0 {name=l26 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 60 50 0 1 {name=l27 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 20 20 0 0 {name=l26 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 60 50 0 1 {name=l27 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 60 20 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {reference diode, 16x unit 2 of 4, 208 nA in all} 90 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 20 0 0 {name=MPR3
@@ -110,8 +171,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -10 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 20 0 0 {name=l30 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 540 50 0 1 {name=l31 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 500 20 0 0 {name=l30 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 540 50 0 1 {name=l31 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 540 20 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {reference diode, 16x unit 3 of 4, 208 nA in all} 570 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 20 0 0 {name=MPR4
@@ -122,8 +183,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -10 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 20 0 0 {name=l34 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1020 50 0 1 {name=l35 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 980 20 0 0 {name=l34 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 1020 50 0 1 {name=l35 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1020 20 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {reference diode, 16x unit 4 of 4, 208 nA in all} 1050 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1480 20 0 0 {name=CG

@@ -2,14 +2,16 @@
 * -----------------------------------------------------------------------------
 * dac.sp  Output and supply current of tune_dac at every code
 * -----------------------------------------------------------------------------
-* The DAC runs from the bias core's own 10 uA line into its real load, the
-* tuning input of the MEPR, whose ends sit at vin as in the TIA. The DAC has a
-* supply source of its own, so that its current and its line's add up to the
-* DAC's share of the supply. The code pins are driven as a tester would,
-* through a series resistor from sources at vdd or 0 V.
+* The DAC runs from the bias core's own 10 uA line into the tuning input of
+* the MEPR as it loads the DAC at dc: the 16 diodes XMt of its elements, one
+* instance each at their size. The rest of the tuning line is gates. With the
+* whole MEPR as the load, a sweep of the code fell back to gmin stepping and
+* then to a transient run at nearly every code. The DAC has a supply source
+* of its own, so that its current and its line's add up to the DAC's share
+* of the supply. Each code pin is driven as a tester would, through a series
+* resistor from a source at vdd or 0 V, here the bit of the swept code.
 .include ../build/xschem/bias.spice
 .include ../build/xschem/tune_dac.spice
-.include ../build/xschem/mepr.spice
 
 .param rcode=1k
 .csparam supply={vdd}
@@ -22,15 +24,16 @@ Vdac    vdac   0      {vdd}
 Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo nb_line bias
 Vline   nb_line nbias 0
 
-* code pins
-Vc7     s7     0      0
-Vc6     s6     0      0
-Vc5     s5     0      0
-Vc4     s4     0      0
-Vc3     s3     0      0
-Vc2     s2     0      0
-Vc1     s1     0      0
-Vc0     s0     0      0
+* tester channels
+Vcode   code   0      0
+B7      s7     0      v = {vdd} * (floor(v(code) / 128 + 1e-6) - 2 * floor(v(code) / 256 + 1e-6))
+B6      s6     0      v = {vdd} * (floor(v(code) / 64 + 1e-6) - 2 * floor(v(code) / 128 + 1e-6))
+B5      s5     0      v = {vdd} * (floor(v(code) / 32 + 1e-6) - 2 * floor(v(code) / 64 + 1e-6))
+B4      s4     0      v = {vdd} * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
+B3      s3     0      v = {vdd} * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1e-6))
+B2      s2     0      v = {vdd} * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
+B1      s1     0      v = {vdd} * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
+B0      s0     0      v = {vdd} * (floor(v(code) + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
 Rc7     s7     c7     {rcode}
 Rc6     s6     c6     {rcode}
 Rc5     s5     c5     {rcode}
@@ -43,48 +46,37 @@ Rc0     s0     c0     {rcode}
 * DAC and its load
 Xdut    vdac 0 nbias c7 c6 c5 c4 c3 c2 c1 c0 itune tune_dac
 Vout    itune  tuning 0
-Xload   vdd 0 vin vin tuning mepr
+XMt1    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt2    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt3    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt4    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt5    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt6    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt7    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt8    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt9    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt10   tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt11   tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt12   tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt13   tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt14   tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt15   tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
+XMt16   tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
 
-* Without nodesets on the DAC's gate line and output every operating point
-* fell back to gmin stepping through the MEPR, at about 2 CPU-seconds a code.
-* gminfactor=100 takes larger gmin steps where a code still falls back, with
-* the same currents to seven digits.
+* The sweep runs down from full scale, where every node is driven, and each
+* code starts from the last. At code 0 the tuning node carries only leakage,
+* and at slow it fell back to a transient run with the global rshunt of
+* 1e15 Ohm. 1e12 Ohm anchors it and leaks at most 4 pA from any node, about a
+* thousandth of an LSB.
 .include ../build/nodesets/dac.inc
-.option method=gear reltol=1e-4 gminfactor=100
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
-
-* A dc sweep of the code from one code to the next fails to converge at
-* about every code once the MEPR is the load, so each code gets an operating
-* point of its own. The results are kept in the constant plot, and each
-* operating point's own plot is dropped after it is read.
-setplot const
-let code = vector(256)
-let iout = vector(256)
-let isupply = vector(256)
-let level = supply
-
-let n = 0
-while n < 256
-  let rest = n
-  let k = 0
-  while k < 8
-    let bit = rest - 2 * floor(rest / 2)
-    let rest = floor(rest / 2)
-    let v = level * bit
-    alter vc$&k dc = $&v
-    let k = k + 1
-  end
-  op
-  let const.iout[const.n] = i(vout)
-  let const.isupply[const.n] = i(vline) - i(vdac)
-  destroy $curplot
-  setplot const
-  let n = n + 1
-end
-
-setscale code
-wrdata dac.data iout isupply
+dc Vcode 255 0 -1
+let code = v(code)
+let iout = i(vout)
+let isupply = i(vline) - i(vdac)
+wrdata dac.data code iout isupply
 .endc
 .end

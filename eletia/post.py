@@ -360,12 +360,13 @@ def swing(folder):
 
 
 def dac_codes(folder):
-    """Output and supply current of the DAC at codes 0 to 255, in A, from the deck's table."""
+    """Output and supply current of the DAC at codes 0 to 255, in A, from the deck's table in any order of code."""
     table, path = _table(folder, "dac.data", rows=DAC_CODES)
     code = column(table, "code", path)
-    if code.size != DAC_CODES or not np.array_equal(code, np.arange(DAC_CODES)):
+    order = np.argsort(code)
+    if code.size != DAC_CODES or not np.array_equal(code[order], np.arange(DAC_CODES)):
         raise MeasureError(f"{path}: codes are not 0 to {DAC_CODES - 1}, one a row")
-    output, supply = column(table, "iout", path), column(table, "isupply", path)
+    output, supply = column(table, "iout", path)[order], column(table, "isupply", path)[order]
     for name, values in (("iout", output), ("isupply", supply)):
         if not np.all(np.isfinite(values)):
             raise MeasureError(f"{path}: {name} holds a value that is not finite")

@@ -121,10 +121,9 @@ The table lists every finding by its key.
        the voltage across it, and each of its eight elements takes an eighth
        of the swing. The slew path's dead zone on ``in`` lies outside the
        linear swing of ota_int (S8).
-     - Row ``swing_distortion``: 100 nA peak at 20 kHz with 1 uA dc, ``vint``
-       swinging {R3:swing:vint_peak::tt} V at tt, gives
-       {R3:swing:thd::slow_hot} to {R3:swing:thd::fast} % THD over the
-       corners (runs ``build/r4``).
+     - Row ``swing_distortion``: 100 nA peak at 20 kHz with 1 uA dc gives
+       0.018 to 0.053 % THD over the four corners, 0.030 % at tt (release
+       run of commit 49a569c).
    * - C3
      - A switch across Ra makes the servo a double integrator that cycles
        between the rails.
@@ -140,7 +139,7 @@ The table lists every finding by its key.
      - medium
      - The Ra elements do not saturate, because their gates follow the taps
        of the feedback resistor rather than their own nodes.
-     - ``vint`` is within {R3:settle:vint_5ms_mv::slow_hot} mV of ``vmid`` at
+     - ``vint`` is within 12.8 mV of ``vmid`` at
        5 ms at every corner (``settle``, figure ``vint_5ms_mv``, runs
        ``build/r3``), with a static offset of at most 10 mV (S7).
    * - S1
@@ -193,11 +192,8 @@ The table lists every finding by its key.
        and 4.29 ms at tt, slow and fast and none at slow_hot (S6), and 1.71,
        1.22, 3.19 and 2.78 ms for the falling step (``make test`` run of that
        commit). With the servo of S7 to S9 they give
-       {R3:settle:recovery::tt}, {R3:settle:recovery::slow},
-       {R3:settle:recovery::slow_hot} and {R3:settle:recovery::fast} ms, and
-       {R3:settle_fall:recovery::tt}, {R3:settle_fall:recovery::slow},
-       {R3:settle_fall:recovery::slow_hot} and
-       {R3:settle_fall:recovery::fast} ms for the falling step (runs
+       2.08, 1.87, 2.95 and 2.19 ms, and 0.90, 0.60, 1.47 and 1.21 ms for
+       the falling step (runs
        ``build/r3``). Known-answer tests of the figure, with either node the
        slower one (``tests/test_post.py``).
    * - S5
@@ -238,9 +234,8 @@ The table lists every finding by its key.
      - With the servo of commit cf6cfb9, ``vint`` was 78.0 mV from ``vmid``
        at 5 ms at slow_hot on the extracted MEPR, and rows ``settling``,
        ``recovery`` and ``recovery_mismatch`` stood open. With the servo of
-       S7 to S9 it is {R3:settle:vint_5ms_mv::slow_hot} mV and the loop is back
-       {R3:settle:recovery::slow_hot} ms after the step ({R3:settle:slew::slow_hot} ms of
-       slew, {R3:settle:tail::slow_hot} ms of tail; ``settle``, run
+       S7 to S9 it is 12.8 mV and the loop is back
+       2.95 ms after the step (0.87 ms of slew, 2.08 ms of tail; ``settle``, run
        ``build/r3``), and the three rows have left the pending list.
    * - S7
      - A servo of 60 dB would bring back the lost operating point of note 1.3

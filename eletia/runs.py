@@ -148,6 +148,11 @@ def corner_header(folder, vdd=None, temp=None):
     return text.splitlines()
 
 
+def moved(deck, chain):
+    """True where a deck written for the TIA alone runs on tia_dac."""
+    return chain.top == "tia_dac" and ".include ../build/xschem/tia_dac.spice" not in (BENCHES / deck).read_text()
+
+
 def compose(deck, chain, header, nodesets, params, drivers=None):
     """A run deck from a bench deck: the chain inline, and these nodesets and parameters.
 
@@ -157,7 +162,7 @@ def compose(deck, chain, header, nodesets, params, drivers=None):
     parameters come last, so they override the deck's own.
     """
     source = (BENCHES / deck).read_text().splitlines()
-    moved = chain.top == "tia_dac" and not any(".include ../build/xschem/tia_dac.spice" in line for line in source)
+    inside = moved(deck, chain)
     lines = [f"* eletia {deck} on {chain.top}", *header, ".include cells.spice", *chain.lines()]
     for line in source[1:]:
         words = line.split()
@@ -168,15 +173,15 @@ def compose(deck, chain, header, nodesets, params, drivers=None):
             if target.startswith("../build/nodesets/"):
                 lines += nodesets
                 continue
-            if target == "fixture.inc" and moved:
+            if target == "fixture.inc" and inside:
                 target = "fixture_dac.inc"
             lines.append(f".include {(BENCHES / target).resolve()}")
-            if target == "fixture_dac.inc" and moved:
+            if target == "fixture_dac.inc" and inside:
                 lines += drivers if drivers is not None else [f".include {(BENCHES / 'code_static.inc').resolve()}"]
             continue
         if words[:1] == [".end"] and params:
             lines.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()))
-        if moved:
+        if inside:
             line = re.sub(r"\bxdut\.", chain.tia_path + ".", line)
         lines.append(line)
     return lines
@@ -188,7 +193,7 @@ def generated(deck, chain, dark=False):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-    if chain.top == "tia_dac":
+    if moved(deck, chain):
         lines = [re.sub(r"\bxdut\.", chain.tia_path + ".", line) for line in lines]
     if dark:
         lines = [re.sub(r"\bidc\b", "0", line) if line.startswith((".nodeset", "+")) else line for line in lines]
@@ -216,10 +221,9 @@ def swept(folder, chain, name, current, header, params=None):
 
     The deck's parameters are set for the current (the tuning current of the
     2 uA range follows idc), while its nodesets are those of the dark, where
-    the sweep starts. The TIA alone runs sweep.sp, the TIA with its DAC
-    trim_sweep.sp with the code in params.
+    the sweep starts.
     """
-    deck = "trim_sweep.sp" if chain.top == "tia_dac" else "sweep.sp"
+    deck = "sweep.sp"
     values = {"idc": current, "sweep_end": current, "sweep_step": current / SWEEP_POINTS, **(params or {})}
     deck_lines = compose(deck, chain, header, generated(deck, chain, dark=True), values)
     point = read_raw(simulate(folder, name, deck_lines) / "sweep.raw", point=-1)

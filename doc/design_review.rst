@@ -13,12 +13,15 @@ MEPR. A fourth review read the plan for the servo's recovery at commit
 aa870de and gave the cases S7 to S11: the servo's dc gain, a large-signal
 path that must stay off while the integrator is linear and must not overshoot
 into the opposite overload, the generated nodesets, and a cheaper settle
-record. Each finding below has its failing case, its severity, the fix now in the design or
+record. A fifth review read the plan of the tuning DAC (eletia architecture,
+section 9) and gave the cases S12 to S16: automatic ranging in the dark, the
+steep slope of f_low against the tuning current, a code step as an overload,
+the logic's supply, and the CI time. Each finding below has its failing case, its severity, the fix now in the design or
 the reason for none, and the run or test that covers it with its result. A run
 named as ``BENCH`` is ``signoff sim signoff/eletia.toml BENCH`` or a row of
 ``signoff run signoff/eletia.toml``. The results of R1 to C4 come from the
-schematic, those of S4 to S11 from runs with the MEPR extracted from its
-layout unless an entry says otherwise. No limit was eased.
+schematic, those of S4 to S16 from runs with the MEPR extracted from its
+layout unless an entry says otherwise. The DAC is a schematic in every run. No limit was eased.
 
 1. Findings
 ===========

@@ -409,6 +409,40 @@ before. The slew path adds none of it: with the path's output cut in a copy of
 the ``swing`` deck at tt, THD was 0.0296733 % against 0.0296731 % with the path in
 (hand runs of the deck of run ``build/r1/swing_tt``).
 
+1.26 MEPR elements wake one after another at power-up
+-----------------------------------------------------
+The start-up bench takes most of its solver steps between 45 and 72 us at
+tt, where every gate node of the extracted MEPR steps up and down while
+``outdc`` dips. Hand runs of the ``startup`` deck with every chain, gate and
+wake node saved (extracted and schematic MEPR, tt, slow and fast, and the
+corner crossings) show a wake sequence, not an oscillation. At power-up each
+gate capacitor carries its gate up with the element's upper node, so every
+element is off and the chain nodes ``n1`` to ``n15`` have no dc path. Each
+wake sense runs from its element's upper node, so only the top element, whose
+upper node is ``outdc``, can wake by itself. Its pull-down takes the gate to
+ground, the element conducts and lifts the next node to ``outdc``, and that
+element's wake sense trips in turn. At tt the top element wakes at 45.6 us
+and the bottom one at 71.1 us, 0.6 to 3.3 us apart, and at slow the sequence
+runs from 73.7 to 121.9 us. At fast an overshoot of ``in`` wakes the bottom
+element first. Each step lasts as long as the wake inverter takes to bring
+``e`` to the threshold of XMn (0 to 2 us), plus the time XMn needs to take
+0.5 V off the 4 pF gate capacitor at 2 to 8 uA (0.3 to 0.9 us). Reltol 1e-5
+with a 20 ns step limit moved no wake time by more than 0.06 us.
+
+Every element wakes once, and no element woke again in any of the runs. The
+sequence ends when the bottom element joins ``in`` to ``outdc``: ``in`` jumps
+0.3 to 0.6 V above ``vin``, ``vint`` swings from rail to rail, and the
+differentiator kicks ``nbias_diff`` by 0.39 to 0.69 % (eletia corner
+crossings, section 3.1). That kick sets the start-up figure wherever it
+passes the 0.5 % tolerance, 71.3 us at tt. At slow it is 0.39 % at 3.0 V and
+0.46 % at 3.6 V, so the rows read 84.1 and 83.1 us although the sequence ends
+at 122 us, and a kick 0.04 % larger at slow and 3.6 V would move
+``startup_high_supply`` to about 123 us. A fix would wake all elements
+together, with a power-on line to the 16 pull-downs or with wake senses
+powered from a node that is up early, and its line across the array would
+have to be checked against supply rejection (section 3.5). No change has been
+made, and the margin stands as measured.
+
 2. Bench failures
 =================
 
@@ -666,3 +700,64 @@ and with the eight-element schematic of ``tests/cases/mepr_eight_elements.patch`
 every bench ran at tt without a nodeset warning (``signoff sim
 signoff/eletia.toml BENCH --corner tt --schematic``, runs ``build/s8`` in a
 patched copy).
+
+5. Tuning DAC and trim failures
+===============================
+
+5.1 Trim search in one run
+--------------------------
+The first trim search stepped the tuning current with alterparam and reset
+in one ngspice run. Reset re-loads the circuit and drops the trim
+temperature set by ``option temp``, and every operating point started again
+with gmin stepping, 12 to 13 s each (hand runs at tt and slow with a
+behavioural stand-in of the DAC). Each code is now a deck of its own. After
+the first code every node starts from the last operating point, which takes
+1.2 s instead of 12.5 s, and the same netlist in every deck keeps the
+sample's mismatch (in one mismatch sample at tt the offsets of ``in`` and
+``vint`` agreed to five digits between two decks).
+
+5.2 A dc sweep of the tuning current for the trim
+-------------------------------------------------
+A sweep of the tuning current from 0.8 to 0.1 uA at tt took 92 s and fell
+back to gmin stepping at several points and to a transient run at its first.
+The search now runs a secant on ln code against -ln(1 - exp(-chord / N UT)),
+which rises as ln code in weak inversion, from the nominal code, and ends
+when two adjacent codes bracket the target. It takes two to four operating
+points for each current.
+
+5.3 Operating points at -40 C
+-----------------------------
+At slow the operating point fell back to a transient run for ac at 2 uA and
+3.0 V with the bench's doubled tuning current, from the generated nodesets
+with the chord set for 1 or 2 uA, from the trim's operating point at 27 C,
+and with KLU. With the DAC the dark operating point and the one at 1 uA fell
+back too, and with them ac at 0 and 1 uA, settle and the start-up deck. For
+the TIA alone, a sweep of the photocurrent from the dark, with the tuning
+current moving from its base value to the deck's own, reaches every corner.
+Its first point fell back with behavioural sources and converges with linear
+ones. With the DAC at -40 C that sweep fell back at its first point too, so
+each working point is found at 27 C and carried to the corner by a sweep of
+the temperature. The same continuation ends case S7 of the design review.
+
+5.4 DAC gate line slewed by its reference
+-----------------------------------------
+In the first DAC the reference diode sat on the unit gate line, and its
+208 nA had to pull about 30 pF of unit gates down from vdd after power-up.
+``itune`` stayed near 0 V until 110 us and came within 0.5 % of its value
+209 us after the start of the supply ramp at tt (``startup_dac``, hand run
+``build/t/sdac_tt``). A gate line buffer, a five-transistor OTA with a
+1.7 uA tail from the DAC's line, now follows the reference diode's node onto
+the unit gates, and ``startup_dac`` gives 83.6 us at tt and 84.1 us at slow
+(run ``build/t/sdac4``).
+
+5.5 DAC bench with an operating point for each code
+---------------------------------------------------
+The first DAC bench solved an operating point for each of the 256 codes with
+the whole MEPR as the load, 8 to 10 minutes a run, far beyond 84 runs in CI.
+A sweep of the code with the MEPR as the load fell back to gmin stepping and
+to a transient run at nearly every code. The load is now the MEPR's tuning
+input as the DAC sees it at dc, its 16 diodes XMt at their size, and one dc
+sweep runs down from full scale with rshunt 1e12 Ohm. At tt the DNL and INL
+moved from 0.0023 and 0.0014 LSB with the MEPR as the load to 0.0013 and
+0.0016 LSB (the DAC had gained its gate buffer between the two runs), and a
+run takes 10 to 25 s.

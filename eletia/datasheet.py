@@ -24,6 +24,7 @@ from eletia.measure import MeasureError
 
 CORNERS = ["tt", "slow", "slow_hot", "fast"]
 SOURCE  = "schematic, MEPR extracted"
+SOURCES = {"dac": "schematic, MEPR tuning input as 16 diodes"}     # by bench
 TERMS   = [
     ("mepr_shot",    "MEPR shot noise, 2qI/N"),
     ("mepr_thermal", "MEPR thermal noise, 4kT G"),
@@ -180,7 +181,8 @@ def characteristics(spec_rows, table, open_keys, markdown=False, spec_folder=Non
         if not found:
             lines.append([name, conditions, "", "", "", _limit(row), row.get("unit", ""), state])
             continue
-        source = "model against " + SOURCE if name.startswith("model") else SOURCE
+        source = SOURCES.get(row.get("figure", "").split(".")[0], SOURCE)
+        source = "model against " + source if name.startswith("model") else source
         if read:
             source += ", from the runs' post output"
         lines.append([

@@ -265,7 +265,8 @@ def working_point(folder, chain, code, current, states, vdd=None):
 def cooled(folder, chain, name, header, temperature, warm, params):
     """The last point of a temperature sweep from the trim temperature to the corner's, from a warm start."""
     points = max(1, math.ceil(abs(temperature - TRIM_TEMP) / TEMP_STEP))
-    sweep = {"sweep_from": TRIM_TEMP, "sweep_to": temperature, "sweep_step": (temperature - TRIM_TEMP) / points}
+    step = (temperature - TRIM_TEMP) / points or TEMP_STEP      # one point where only the supply differs
+    sweep = {"sweep_from": TRIM_TEMP, "sweep_to": temperature, "sweep_step": step}
     run = simulate(folder, name, compose("trim_temp.sp", chain, header, warm_nodesets(warm), params | sweep))
     point = read_raw(run / "sweep.raw", point=-1)
     if not math.isclose(point.get("temp-sweep", float("nan")), temperature, abs_tol=0.01):

@@ -6,7 +6,11 @@ about 1.5 kHz to 1.6 MHz. Its DC servo returns the photodiode's ambient current
 through a 16-element multi-element pseudo-resistor (MEPR), whose pseudo current
 mirror sets its resistance from one tuning current, so that up to 1 uA of DC
 photocurrent costs little noise. It runs from 3.0 to 3.6 V over -40 to 85 C,
-with sg13_hv MOS, rppd resistors and cap_cmim capacitors only.
+with sg13_hv MOS, rppd resistors and cap_cmim capacitors only. An on-chip
+8-bit current DAC, `tune_dac`, sources that tuning current from a bias line of
+its own. Its code is trimmed once per die at 27 C and 3.3 V, so that the MEPR's
+chord at 1 uA is that of the typical die, and a second trimmed code of about
+2.3 times the first serves the 2 uA range. `tia_dac` is the TIA with its DAC.
 
 ## Block diagram
 
@@ -22,7 +26,10 @@ with sg13_hv MOS, rppd resistors and cap_cmim capacitors only.
            16 elements, itune                      (outdc = vin + chord)
 
  [bias]  vin, vmid = vin + 0.2 V from the reference current,
-         three 10 uA bias lines, start-up
+         four 10 uA bias lines, start-up
+
+ [tune_dac]  code7..code0 --> itune into the MEPR and Ra, from the fourth
+             line: 1x and 16x PMOS units, current-steered, gate line buffer
 ```
 
 The photodiode draws its current out of `in`. The folded-cascode OTA integrates

@@ -47,10 +47,13 @@ Xload   vdd 0 vin vin tuning mepr
 
 * Without nodesets on the DAC's gate line and output every operating point
 * fell back to gmin stepping through the MEPR, at about 2 CPU-seconds a code.
-* gminfactor=100 takes larger gmin steps where a code still falls back, with
-* the same currents to seven digits.
+* At code 0 the tuning node carries only leakage and floats, and at slow the
+* operating point fell back to a transient run with the global rshunt of
+* 1e15 Ohm. 1e12 Ohm anchors it and leaks at most 4 pA from any node, about
+* a thousandth of an LSB. gminfactor=100 takes larger gmin steps where a code
+* still falls back, with the same currents to seven digits.
 .include ../build/nodesets/dac.inc
-.option method=gear reltol=1e-4 gminfactor=100
+.option method=gear reltol=1e-4 gminfactor=100 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -41,7 +41,8 @@ BLOCKS = {
     "diff_amp":     {"in": "VMID", "ref": "VMID"},
     "mepr":         {"a": "VIN", "b": "a + CHORD"},
     "mepr_element": {"g": "hi - GATE", "d": "hi", "e": "0"},
-    "tune_dac":     {"nbias": "0.77", "pg": "vdd - 0.85", "itune": "0.3",
+    # itune at mid-scale at tt, 0.3 to 0.62 V over the codes and corners
+    "tune_dac":     {"nbias": "0.77", "pg": "vdd - 0.85", "itune": "0.45",
                      "ns1": "0.095", "ns2": "0.053", "ns3": "0.023"},
 }
 

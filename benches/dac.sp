@@ -54,6 +54,11 @@ Xload   vdd 0 vin vin tuning mepr
 * still falls back, with the same currents to seven digits.
 .include ../build/nodesets/dac.inc
 .option method=gear reltol=1e-4 gminfactor=100 rshunt=1e12
+
+* The tuning node starts near its value at mid-scale. It sits highest at
+* slow, 0.62 V at code 255, and a start of 0.45 V there sent most codes into
+* gmin stepping, as 0.7 V did at tt.
+.nodeset v(itune)={vdd < 3.15 ? 0.7 : 0.45}
 .control
 set wr_singlescale
 set wr_vecnames

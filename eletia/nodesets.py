@@ -8,7 +8,8 @@ Usage: python3 -m eletia.nodesets DECK OUTPUT --netlists DIR [--drawn CELL.mag .
 The deck's instances are expanded through the subcircuits of every netlist in
 DIR, each net takes its value from the tables below, and only nets that both
 the schematic and the drawn layout of a cell name alike are written. A net
-that the deck sets itself keeps the deck's value and is not written again. A
+that the deck sets itself keeps the deck's value and is not written again,
+even where the value is an expression in names that the tables lack. A
 table entry for a net or cell that the netlists lack, or a value that can't
 be worked out, ends the script with exit status 1 and writes nothing.
 """
@@ -41,8 +42,7 @@ BLOCKS = {
     "diff_amp":     {"in": "VMID", "ref": "VMID"},
     "mepr":         {"a": "VIN", "b": "a + CHORD"},
     "mepr_element": {"g": "hi - GATE", "d": "hi", "e": "0"},
-    # itune at mid-scale at tt, 0.3 to 0.62 V over the codes and corners
-    "tune_dac":     {"nbias": "0.77", "pg": "vdd - 0.85", "itune": "0.45",
+    "tune_dac":     {"nbias": "0.77", "pg": "vdd - 0.85",
                      "ns1": "0.095", "ns2": "0.053", "ns3": "0.023"},
 }
 
@@ -377,7 +377,10 @@ def working_point(deck, cells):
     constants = reference()
     values = {}
     for net, text in deck.own.items():
-        values[net] = evaluate(text.strip("{}"), {})
+        try:
+            values[net] = evaluate(text.strip("{}"), {})
+        except NodesetError:
+            values[net] = None      # the deck's own expression, in names this script does not know
 
     def local(scope):
         names = dict(constants)

@@ -80,3 +80,18 @@ def test_main_writes_nothing_on_an_error(tmp_path, monkeypatch, capsys):
     monkeypatch.setitem(nodesets.RULES, "element", {"wake": "0"})
     assert nodesets.main(["nodesets", str(CASES / "nested.sp"), str(output), "--netlists", str(NETLISTS)]) == 1
     assert not output.exists() and "wake" in capsys.readouterr().err
+
+
+def test_deck_value_in_other_names_is_kept_and_not_written(tmp_path):
+    deck = tmp_path / "own.sp"
+    deck.write_text((CASES / "direct.sp").read_text().replace(".nodeset v(c)=2.25", ".nodeset v(c)=2.25\n.nodeset v(nt)={0.45 - 0.0018 * (temper - 27)}").replace("direct.inc", "own.inc"))
+    lines = nodesets.generate(deck, tmp_path / "own.inc", NETLISTS, [LAYOUT])
+    values = dict(SETTING.findall(" ".join(lines)))
+    assert "nt" not in values and values["in"] == "1.25"
+
+
+def test_rule_on_a_deck_value_in_other_names_fails(tmp_path):
+    deck = tmp_path / "own.sp"
+    deck.write_text((CASES / "direct.sp").read_text().replace(".nodeset v(c)=2.25", ".nodeset v(in)={temper / 100}").replace("direct.inc", "own.inc"))
+    with pytest.raises(NodesetError, match="no value"):
+        nodesets.generate(deck, tmp_path / "own.inc", NETLISTS, [LAYOUT])

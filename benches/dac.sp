@@ -67,9 +67,12 @@ XMt16   tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
 * code starts from the last. At code 0 the tuning node carries only leakage,
 * and at slow it fell back to a transient run with the global rshunt of
 * 1e15 Ohm. 1e12 Ohm anchors it and leaks at most 4 pA from any node, about a
-* thousandth of an LSB.
+* thousandth of an LSB. At slow a code still falls into gmin stepping now and
+* then, and in one mismatch sample of 20 into a transient run. 200 Newton
+* iterations a point and larger gmin steps halve the gmin steppings and kept
+* that sample out of the transient run.
 .include ../build/nodesets/dac.inc
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 itl2=200 gminfactor=100
 .control
 set wr_singlescale
 set wr_vecnames

@@ -107,13 +107,13 @@ def commit():
     return head + "-dirty" if changes else head
 
 
-def label(out):
+def label(out, source=SOURCE):
     out = Path(out).resolve()
     try:
         name = out.relative_to(ROOT)
     except ValueError:
         name = out
-    return f"Run {name} at commit {commit()}, {SOURCE}"
+    return f"Run {name} at commit {commit()}, {source}"
 
 
 def figure(title, levels):
@@ -220,7 +220,7 @@ def dac(run, png):
     output, _ = dac_codes(folder)
     lsb, dnl, _ = measure.dac_linearity(output)
     bounds = limits("dac_dnl", source=CONFIG)
-    caption = label(folder)
+    caption = label(folder, "schematic DAC into the MEPR's 16 tuning diodes")
     codes = np.arange(output.size)
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE_IN, dpi=DPI, sharex=True,

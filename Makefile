@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATIC) xschem/xschemrc
 
 # Each deck that includes build/nodesets/DECK.inc gets its nodesets from the
 # schematic netlists, limited to the nets that the drawn MEPR labels alike.
-build/nodesets/%.inc: benches/%.sp eletia/nodesets.py $(NETLISTS) build/layout/mepr.mag
+build/nodesets/%.inc: benches/%.sp $(wildcard benches/*.inc) eletia/nodesets.py $(NETLISTS) build/layout/mepr.mag
 	$(PYTHON) -m eletia.nodesets $< $@ --netlists build/xschem --drawn build/layout/mepr.mag
 
 netlists: $(NETLISTS) $(NODESETS)

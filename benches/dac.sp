@@ -2,13 +2,13 @@
 * -----------------------------------------------------------------------------
 * dac.sp  Output and supply current of tune_dac at every code
 * -----------------------------------------------------------------------------
-* The DAC runs from the bias core's own 10 uA line into the tuning input of
+* The DAC runs from the bias core's gate line, which it mirrors into its own
+* 10 uA line, into the tuning input of
 * the MEPR as it loads the DAC at dc: the 16 diodes XMt of its elements, one
 * instance each at their size. The rest of the tuning line is gates. With the
 * whole MEPR as the load, a sweep of the code fell back to gmin stepping and
 * then to a transient run at nearly every code. The DAC has a supply source
-* of its own, so that its current and its line's add up to the DAC's share
-* of the supply. Each code pin is driven as a tester would, through a series
+* of its own, which carries its line's current too. Each code pin is driven as a tester would, through a series
 * resistor from a source at vdd or 0 V, here the bit of the swept code.
 .include ../build/xschem/bias.spice
 .include ../build/xschem/tune_dac.spice
@@ -20,9 +20,8 @@
 Vdd     vdd    0      {vdd}
 Vdac    vdac   0      {vdd}
 
-* bias core and the DAC's line
-Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo nb_line bias
-Vline   nb_line nbias 0
+* bias core and its gate line
+Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo pbias bias
 
 * tester channels
 Vcode   code   0      0
@@ -44,7 +43,7 @@ Rc1     s1     c1     {rcode}
 Rc0     s0     c0     {rcode}
 
 * DAC and its load
-Xdut    vdac 0 nbias c7 c6 c5 c4 c3 c2 c1 c0 itune tune_dac
+Xdut    vdac 0 pbias c7 c6 c5 c4 c3 c2 c1 c0 itune tune_dac
 Vout    itune  tuning 0
 XMt1    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
 XMt2    tuning tuning 0 0 sg13_hv_nmos w=6.25u l=2u ng=1 m=1
@@ -79,7 +78,7 @@ set wr_vecnames
 dc Vcode 255 0 -1
 let code = v(code)
 let iout = i(vout)
-let isupply = i(vline) - i(vdac)
+let isupply = -i(vdac)
 wrdata dac.data code iout isupply
 .endc
 .end

@@ -21,7 +21,9 @@ Dpd     0      in     photodiode
 .model photodiode d (is=1e-16 n=1.0 cjo=0.2p)
 
 * device under test and its loads
-* nbias_dac stays open, as it does wherever the TIA runs without its DAC.
-Xdut    vdd 0 in itune out outdc nbias_dac tia
+* pbias_dac, the bias core's gate line to the DAC, stays open. The nodeset
+* generator reaches the core's gate only inside the TIA, so it is set here.
+Xdut    vdd 0 in itune out outdc pbias_dac tia
+.nodeset v(pbias_dac)={vdd - 1.1}
 Cout    out    0      5p
 Coutdc  outdc  0      2p

@@ -12,7 +12,7 @@
 .csparam idc={idc} low=-0.05 high=1.0
 
 Vdd     vdd    0      {vdd}
-Xbias   vdd 0 vref vmid nbias_ota nbias_diff nbias_servo nbias_dac bias
+Xbias   vdd 0 vref vmid nbias_ota nbias_diff nbias_servo pgate bias
 Eref    aref   0      vref 0 1
 Btune   vdd    itune  i = {itune} * tanh(max(v(vdd, itune), 0) / 0.1)
 Va      a      aref   0

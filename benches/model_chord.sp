@@ -9,7 +9,7 @@
 .param itune=0.25u
 
 Vdd     vdd    0      {vdd}
-Xbias   vdd 0 vref vmidref nb_ota nb_diff nb_servo nb_dac bias
+Xbias   vdd 0 vref vmidref nb_ota nb_diff nb_servo pgate bias
 Evin    vin    0      vref    0  1
 
 * -----------------------------------------------------------------------------

@@ -16,7 +16,7 @@ Vdd     vdd    0      {vdd}
 * -----------------------------------------------------------------------------
 * Reference and its noiseless copies
 * -----------------------------------------------------------------------------
-Xbias   vdd 0 vref vmidref nb_ota nb_diff nb_servo nb_dac bias
+Xbias   vdd 0 vref vmidref nb_ota nb_diff nb_servo pgate bias
 Evin    vin    0      vref    0  1
 Evmid   vmid   0      vmidref 0  1
 

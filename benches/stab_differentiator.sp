@@ -16,7 +16,7 @@ Dpd     0      in     photodiode
 .model photodiode d (is=1e-16 n=1.0 cjo=0.2p)
 
 * top level with the probe in out
-Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo nb_dac bias
+Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo pgate bias
 Xota    vdd 0 vin in vint nb_ota ota_int
 XCi     vint in cap_cmim w=31.6u l=31.6u m=1
 Xdopamp vdd 0 vmid sum a nb_diff diff_amp_opamp

@@ -15,7 +15,7 @@ Dpd     0      in     photodiode
 .model photodiode d (is=1e-16 n=1.0 cjo=0.2p)
 
 * top level with the probe in vint
-Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo nb_dac bias
+Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo pgate bias
 Xota    vdd 0 vin in a nb_ota ota_int
 Vprobe  vint   a      dc 0 ac 0
 Iprobe  0      a      dc 0 ac 0

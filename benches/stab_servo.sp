@@ -17,7 +17,7 @@ Dpd     0      in     photodiode
 .model photodiode d (is=1e-16 n=1.0 cjo=0.2p)
 
 * top level with the probes in u and outdc
-Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo nb_dac bias
+Xbias   vdd 0 vin vmid nb_ota nb_diff nb_servo pgate bias
 Xota    vdd 0 vin in vint nb_ota ota_int
 XCi     vint in cap_cmim w=31.6u l=31.6u m=1
 Xdiff   vdd 0 vint vmid out nb_diff diff_amp

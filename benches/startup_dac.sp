@@ -28,7 +28,7 @@ Rcode1  code1  0      1k
 Rcode0  code0  vdd    1k
 
 .option method=gear reltol=1e-4 klu
-.save v(xdut.xtia.nb_ota) v(xdut.xtia.nb_diff) v(xdut.xtia.nb_servo) v(xdut.nbias_dac) v(xdut.itune)
+.save v(xdut.xtia.nb_ota) v(xdut.xtia.nb_diff) v(xdut.xtia.nb_servo) v(xdut.xdac.nbias) v(xdut.itune)
 + v(xdut.xtia.vin) v(xdut.xtia.vmid) v(in) v(xdut.xtia.vint)
 .control
 set wr_singlescale
@@ -40,7 +40,7 @@ op
 let nbias_ota   = v(xdut.xtia.nb_ota)
 let nbias_diff  = v(xdut.xtia.nb_diff)
 let nbias_servo = v(xdut.xtia.nb_servo)
-let nbias_dac   = v(xdut.nbias_dac)
+let nbias_dac   = v(xdut.xdac.nbias)
 let nbias_tune  = v(xdut.itune)
 let vin         = v(xdut.xtia.vin)
 let vmid        = v(xdut.xtia.vmid)
@@ -51,7 +51,7 @@ tran 20n $&stop 0 5u
 let nbias_ota   = v(xdut.xtia.nb_ota)
 let nbias_diff  = v(xdut.xtia.nb_diff)
 let nbias_servo = v(xdut.xtia.nb_servo)
-let nbias_dac   = v(xdut.nbias_dac)
+let nbias_dac   = v(xdut.xdac.nbias)
 let nbias_tune  = v(xdut.itune)
 let vin         = v(xdut.xtia.vin)
 let vmid        = v(xdut.xtia.vmid)

@@ -59,7 +59,7 @@ Pin            Direction  Function
 ``itune``      input      MEPR and Ra tuning current, 0.25 uA into the pin
 ``out``        output     signal, quiescent at ``vmid``, falls with photocurrent
 ``outdc``      output     servo output, ``vin`` plus the MEPR chord
-``nbias_dac``  output     10 uA bias line of the tuning DAC, no current while open
+``pbias_dac``  output     gate line of the bias core, mirrored by the tuning DAC
 =============  =========  ========================================================
 
 3. Operating conditions

@@ -761,3 +761,17 @@ sweep runs down from full scale with rshunt 1e12 Ohm. At tt the DNL and INL
 moved from 0.0023 and 0.0014 LSB with the MEPR as the load to 0.0013 and
 0.0016 LSB (the DAC had gained its gate buffer between the two runs), and a
 run takes 10 to 25 s.
+
+5.6 The DAC's bias line in the bias core
+----------------------------------------
+The DAC's 10 uA line was first a fourth PMOS mirror output of the bias core,
+left open wherever the TIA runs without its DAC. With that one device on the
+core's gate line, the operating points at -40 C of ``stab_integrator``,
+``stab_servo``, ``psrr``, ``swing`` and the model's TIA noise deck fell back
+to a transient run (run ``build/t/slowcheck``), also with the line ended in
+a diode and with a nodeset on it. With the device taken out of a copy of the
+netlist, the model's noise deck converged in 17 s. The bias core now brings
+out its gate line, ``pgate``, and the DAC holds the mirror of its own line
+(MPL). The TIA alone is the circuit it was before the DAC, and at slow every
+one of those benches gives the figures it gave then (``stab_integrator``
+68.418 degrees, run ``build/t/slowcheck4``).

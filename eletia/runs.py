@@ -99,8 +99,7 @@ class Chain:
 
     The decks take the listed cells from the corner's cells.spice, and every
     other subcircuit of the top level from its netlist. For tia_dac the TIA
-    and the DAC are instances inside it, and dac_line names the bias core's
-    devices on the DAC's bias line.
+    and the DAC are instances inside it.
     """
 
     def __init__(self, folder, top="tia"):
@@ -114,17 +113,11 @@ class Chain:
         listed = set(subcircuit_names(cells))
         self.top = top
         self.subcircuits = [characterise.subcircuit(text, name) for name in subcircuit_names(text) if name not in listed]
-        self.tia_path, self.dac_path, self.dac_line = "xdut", None, []
+        self.tia_path, self.dac_path = "xdut", None
         if top == "tia_dac":
             tia_dac = characterise.subcircuit(text, "tia_dac")
             self.tia_path = f"xdut.{instance_of(tia_dac, 'tia')}"
             self.dac_path = f"xdut.{instance_of(tia_dac, 'tune_dac')}"
-            bias = characterise.subcircuit(cells, "bias")
-            self.dac_line = [line.split()[0].lower() for line in bias[1:]
-                             if line.strip() and not line.startswith(("*", "+", "."))
-                             and "nbias_dac" in line.split()[1:4]]
-            if not self.dac_line:
-                raise MeasureError("bias: no device on nbias_dac")
 
     def lines(self):
         return [line for lines in self.subcircuits for line in lines]

@@ -158,7 +158,7 @@ def device_totals(values):
 
 
 def dac_noise(run, chain, gain_floor=1e3):
-    """Input-referred noise of the DAC and its bias line at 100 kHz, from the device contributions.
+    """Input-referred noise of the DAC, its own bias line included, at 100 kHz, from the device contributions.
 
     The devices' output densities must add up, root-sum, to the spectrum, so
     that no device is left out of the sum.
@@ -171,8 +171,7 @@ def dac_noise(run, chain, gain_floor=1e3):
     whole = math.sqrt(sum(value ** 2 for value in devices.values()))
     if not math.isclose(whole, spectrum, rel_tol=0.01):
         raise MeasureError(f"{run}: device contributions add up to {whole:g}, the spectrum is {spectrum:g}")
-    own = [value for name, value in devices.items()
-           if f".{chain.dac_path}." in f".{name}" or any(f".{chain.tia_path}.xbias.{device}." in f".{name}" for device in chain.dac_line)]
+    own = [value for name, value in devices.items() if f".{chain.dac_path}." in f".{name}"]
     if not own:
         raise MeasureError(f"{run}: no contribution of {chain.dac_path}")
     gain = spectrum / referred

@@ -12,7 +12,7 @@ C {devices/opin.sym} -440 -210 0 0 {name=p4 lab=vmid}
 C {devices/opin.sym} -440 -180 0 0 {name=p5 lab=nbias_ota}
 C {devices/opin.sym} -440 -150 0 0 {name=p6 lab=nbias_diff}
 C {devices/opin.sym} -440 -120 0 0 {name=p7 lab=nbias_servo}
-C {devices/opin.sym} -440 -90 0 0 {name=p8 lab=nbias_dac}
+C {devices/opin.sym} -440 -90 0 0 {name=p8 lab=pgate}
 T {Vgs/R current reference} 0 -350 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -240 0 0 {name=MP1
 l=4u
@@ -131,18 +131,6 @@ C {devices/lab_pin.sym} 500 280 0 0 {name=l34 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 540 310 0 1 {name=l35 sig_type=std_logic lab=nbias_servo}
 C {devices/lab_pin.sym} 540 280 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {1:1 copy, 10 uA} 570 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 280 0 0 {name=MPDAC
-l=4u
-w=16u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1980 250 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1940 280 0 0 {name=l96 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1980 310 0 1 {name=l97 sig_type=std_logic lab=nbias_dac}
-C {devices/lab_pin.sym} 1980 280 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {1:1 copy, 10 uA into the diode of tune_dac, no current while open} 2010 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 280 0 0 {name=MNO
 l=2u
 w=4u
@@ -375,10 +363,3 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 640 1810 0 0 {name=l93 sig_type=std_logic lab=nbias_servo}
 C {devices/lab_pin.sym} 640 1870 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {bias line to servo_filter} 670 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 940 1840 0 0 {name=CWldac
-model=cparasitic
-C=50f
-spiceprefix=X}
-C {devices/lab_pin.sym} 940 1810 0 0 {name=l99 sig_type=std_logic lab=nbias_dac}
-C {devices/lab_pin.sym} 940 1870 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {bias line to tune_dac} 970 1780 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ B 5 -82.5 27.5 -77.5 32.5 {name=vmid dir=out}
 B 5 77.5 -32.5 82.5 -27.5 {name=nbias_ota dir=out}
 B 5 77.5 -12.5 82.5 -7.5 {name=nbias_diff dir=out}
 B 5 77.5 7.5 82.5 12.5 {name=nbias_servo dir=out}
-B 5 77.5 27.5 82.5 32.5 {name=nbias_dac dir=out}
+B 5 77.5 27.5 82.5 32.5 {name=pgate dir=out}
 L 4 -80 -30 -60 -30 {}
 T {vdd} -55 -36 0 0 0.2 0.2 {}
 L 4 -80 -10 -60 -10 {}
@@ -34,6 +34,6 @@ T {nbias_diff} 55 -16 0 1 0.2 0.2 {}
 L 4 60 10 80 10 {}
 T {nbias_servo} 55 4 0 1 0.2 0.2 {}
 L 4 60 30 80 30 {}
-T {nbias_dac} 55 24 0 1 0.2 0.2 {}
+T {pgate} 55 24 0 1 0.2 0.2 {}
 T {@symname} -55 -75 0 0 0.25 0.25 {}
 T {@name} -55 55 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ C {devices/ipin.sym} -440 -240 0 0 {name=p3 lab=in}
 C {devices/iopin.sym} -440 -210 0 0 {name=p4 lab=itune}
 C {devices/opin.sym} -440 -180 0 0 {name=p5 lab=out}
 C {devices/opin.sym} -440 -150 0 0 {name=p6 lab=outdc}
-C {devices/opin.sym} -440 -120 0 0 {name=p7 lab=nbias_dac}
+C {devices/opin.sym} -440 -120 0 0 {name=p7 lab=pbias_dac}
 C {bias.sym} 40 -240 0 0 {name=xbias}
 C {devices/lab_pin.sym} -40 -270 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -40 -250 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} -40 -210 0 0 {name=l4 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l5 sig_type=std_logic lab=nb_ota}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l6 sig_type=std_logic lab=nb_diff}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l7 sig_type=std_logic lab=nb_servo}
-C {devices/lab_pin.sym} 120 -210 0 1 {name=l102 sig_type=std_logic lab=nbias_dac}
+C {devices/lab_pin.sym} 120 -210 0 1 {name=l102 sig_type=std_logic lab=pbias_dac}
 C {ota_int.sym} 520 -240 0 0 {name=xota}
 C {devices/lab_pin.sym} 440 -260 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 -240 0 0 {name=l9 sig_type=std_logic lab=vss}

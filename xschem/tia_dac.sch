@@ -25,11 +25,11 @@ C {devices/lab_pin.sym} -40 -220 0 0 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l4 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 120 -240 0 1 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 120 -220 0 1 {name=l6 sig_type=std_logic lab=outdc}
-C {devices/lab_pin.sym} 120 -200 0 1 {name=l7 sig_type=std_logic lab=nbias_dac}
+C {devices/lab_pin.sym} 120 -200 0 1 {name=l7 sig_type=std_logic lab=pbias_dac}
 C {tune_dac.sym} 520 -140 0 0 {name=xdac}
 C {devices/lab_pin.sym} 440 -240 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 -220 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 -200 0 0 {name=l10 sig_type=std_logic lab=nbias_dac}
+C {devices/lab_pin.sym} 440 -200 0 0 {name=l10 sig_type=std_logic lab=pbias_dac}
 C {devices/lab_pin.sym} 440 -180 0 0 {name=l11 sig_type=std_logic lab=code7}
 C {devices/lab_pin.sym} 440 -160 0 0 {name=l12 sig_type=std_logic lab=code6}
 C {devices/lab_pin.sym} 440 -140 0 0 {name=l13 sig_type=std_logic lab=code5}

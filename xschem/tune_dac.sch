@@ -7,7 +7,7 @@ E {}
 T {tune_dac.sch  8-bit current-steered tuning DAC} -480 -420 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -440 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -440 -270 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -440 -240 0 0 {name=p3 lab=nbias}
+C {devices/ipin.sym} -440 -240 0 0 {name=p3 lab=pbias}
 C {devices/ipin.sym} -440 -210 0 0 {name=p4 lab=code7}
 C {devices/ipin.sym} -440 -180 0 0 {name=p5 lab=code6}
 C {devices/ipin.sym} -440 -150 0 0 {name=p6 lab=code5}
@@ -17,6 +17,26 @@ C {devices/ipin.sym} -440 -60 0 0 {name=p9 lab=code2}
 C {devices/ipin.sym} -440 -30 0 0 {name=p10 lab=code1}
 C {devices/ipin.sym} -440 0 0 0 {name=p11 lab=code0}
 C {devices/iopin.sym} -440 30 0 0 {name=p12 lab=itune}
+T {Own 10 uA line: a copy of the bias core's mirror on its gate line pbias} 0 -1000 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 -880 0 0 {name=MPL
+l=4u
+w=16u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 -910 0 1 {name=l921 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -880 0 0 {name=l922 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 60 -850 0 1 {name=l923 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 60 -880 0 1 {name=l924 sig_type=std_logic lab=vdd}
+T {16u/4u as the core's own mirrors, 10 uA into MNB} 90 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 -860 0 0 {name=CWline
+model=cparasitic
+C=50f
+spiceprefix=X}
+C {devices/lab_pin.sym} 520 -890 0 0 {name=l925 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 520 -830 0 0 {name=l926 sig_type=std_logic lab=vss}
+T {gate line from the bias core} 550 -920 0 0 0.2 0.2 {}
 T {Gate line buffer: 1.7 uA slews the 30 pF of unit gates on pg, which 208 nA took 180 us to pull down} 0 -750 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -600 0 0 {name=MBT
 l=4u

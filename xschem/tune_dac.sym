@@ -13,7 +13,7 @@ L 4 60 120 -60 120 {}
 L 4 -60 120 -60 -120 {}
 B 5 -82.5 -102.5 -77.5 -97.5 {name=vdd dir=inout}
 B 5 -82.5 -82.5 -77.5 -77.5 {name=vss dir=inout}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=nbias dir=inout}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=pbias dir=in}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=code7 dir=in}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=code6 dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=code5 dir=in}
@@ -28,7 +28,7 @@ T {vdd} -55 -106 0 0 0.2 0.2 {}
 L 4 -80 -80 -60 -80 {}
 T {vss} -55 -86 0 0 0.2 0.2 {}
 L 4 -80 -60 -60 -60 {}
-T {nbias} -55 -66 0 0 0.2 0.2 {}
+T {pbias} -55 -66 0 0 0.2 0.2 {}
 L 4 -80 -40 -60 -40 {}
 T {code7} -55 -46 0 0 0.2 0.2 {}
 L 4 -80 -20 -60 -20 {}

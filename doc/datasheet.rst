@@ -32,7 +32,9 @@ The block diagram is given below.
               +--[ mepr ]-+---------------------------+
                16 elements, itune
 
-     [bias]  vin, vmid = vin + 0.2 V, three 10 uA bias lines, start-up
+     [bias]  vin, vmid = vin + 0.2 V, three 10 uA bias lines, the gate
+             line that the DAC mirrors into a line of its own, start-up
+     [tune_dac]  code7..code0 --> itune, trimmed once per die
 
 The photodiode draws its current out of ``in``. The folded-cascode OTA
 integrates it on Ci, so ``vint`` rises. The two-stage differentiator turns
@@ -98,12 +100,14 @@ on the schematic netlists with the MEPR extracted from its layout, except
 .. include:: datasheet_characteristics.rst
 
 The rows that stand open are listed in ``signoff/pending`` with their reason.
-No row of the specification stands open there. The pending list holds one
-item of the project's own: at slow the operating point at 0.3 uA falls back
-to a transient run in ngspice, which no row runs but the noise record does
-(eletia design failures and fixes, section 1.24). The stretch row
-``dc_range`` (2 uA at 3.0 V) is not planned for, because the MEPR window does
-not hold 2 uA at 3.0 V, and ``noise_100k_typical`` (180 fA/rtHz) is missed.
+No row of the specification and no row of the project's own stands open
+there. The pending list holds the CI time of the design review's case S16,
+the schematic MEPR's runs at the corners other than tt, and the parts of the
+later work that are not built yet: the register logic, the level shifters,
+the second channel and the drawn integrator and DAC. The stretch row
+``dc_range`` (2 uA at 3.0 V) is met with the bench's tuning current doubled
+at 2 uA, as the 2 uA code of the DAC does on chip (section 12), and
+``noise_100k_typical`` (180 fA/rtHz) is missed.
 
 5. Transimpedance
 =================
@@ -244,7 +248,102 @@ at commit e9c93bc, run ``build/records/model``, ``dynamic_range.csv``). At
 
 .. image:: dynamic_range.png
 
-12. Layout
+12. Tuning DAC and trim
+=======================
+
+``tune_dac`` is an 8-bit current DAC that sources the tuning current into
+``itune`` from vdd. It mirrors the bias core's gate line ``pbias_dac`` into a
+10 uA line of its own, which an NMOS mirror scales to 208 nA into a PMOS
+reference diode. A five-transistor buffer with a 1.7 uA tail copies the
+reference's gate voltage onto the unit gate line, so that the 30 pF of unit
+gates settle within the start-up time. Bits 0 to 3 are made of 1, 2, 4 and 8
+instances of a 0.5u/100u PMOS unit, bits 4 to 7 of 1, 2, 4 and 8 instances of
+a 16x unit that repeats the same finger 16 times. Each bit's units feed a node
+that a PMOS pair steers to ``itune`` or to vss, so that no unit ever turns off,
+and an inverter inside the block makes each code pin's complement. The code
+pins take vdd logic levels. Code 77 gives 0.25 uA at tt, so the LSB is
+0.25 uA / 77, and the power-on code is 77. ``tia_dac`` is the TIA with its
+DAC; its pins are those of ``tia`` less ``itune`` and ``pbias_dac``, plus
+``code7`` to ``code0``.
+
+The DAC's own figures come from the ``dac`` bench: one dc sweep of the code
+from 255 down to 0, each pin driven through 1 kOhm from a source at vdd or
+0 V, into the MEPR's tuning input as it loads the DAC at dc, its 16 tuning
+diodes. The rows ``dac_lsb``, ``dac_range``, ``dac_nominal``, ``dac_supply``,
+``dac_dnl``, ``dac_inl`` and ``dac_monotonic`` are in section 4, the last
+three on 20 mismatch samples at each corner. The plot below shows the output
+current and the DNL at tt.
+
+.. image:: dac.png
+
+Through the weak-inversion chord of the MEPR, f_low moves 2.3 to 4 times as
+much as the tuning current, and the bias line alone is good to about 25 %
+(eletia architecture, section 9.1). The code is therefore trimmed once per
+die at 27 C and 3.3 V, as a production test would, to the chord of 0.48 V at
+1 uA that the bench's 0.25 uA gives at tt, and the 2 uA code to the same
+chord with 2 uA flowing, so that I/Is at 2 uA is that of 1 uA. The codes are
+then held at the corner's own temperature and supply. The command bench
+``trim`` (``eletia/trim.py``) searches both codes on the corner's process and
+the sample's mismatch and runs the ac, noise and settle decks at the trimmed
+code, ``trim_recover`` the falling step and the flash, ``trim_lowcut`` the
+lower cutoff on 20 trimmed mismatch samples at tt, ``code_step`` a one-LSB
+write at 1 uA and the change from the 1 uA to the 2 uA code with 2 uA flowing
+at slow_hot, and ``startup_dac`` the start-up at the power-on code. Their rows
+carry the prefixes ``trim_``, ``code_step_`` and ``range_change_`` in
+section 4, and ``dac_noise`` is the DAC's own share of the input noise at
+100 kHz with 1 uA, from the noise analysis's device contributions.
+
+The trimmed codes are given below. It comes from the clean-clone CI run of commit 7436020 on a clean clone, as the table of
+section 4 does, and sets the trimmed figures beside those with the bench's
+0.25 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - 1 uA code
+     - 76
+     - 83
+     - 83
+     - 68
+   * - 2 uA code
+     - 173
+     - 190
+     - 190
+     - 156
+   * - LSB over the trimmed current (%)
+     - 1.32
+     - 1.20
+     - 1.20
+     - 1.47
+   * - f_low, trimmed / bench's 0.25 uA (kHz)
+     - 1.71 / 1.67
+     - 1.74 / 1.40
+     - 1.28 / 1.27
+     - 1.57 / 1.93
+   * - noise at 100 kHz, trimmed / bench's (fA/rtHz)
+     - 237.6 / 236.7
+     - 221.3 / 212.7
+     - 242.7 / 242.4
+     - 247.7 / 256.8
+   * - DAC's own share of the noise (fA/rtHz)
+     - 2.84
+     - 2.89
+     - 2.84
+     - 2.65
+
+The 2 uA code is 2.26 to 2.29 times the 1 uA code, not twice it, because the
+tuning line also biases the mirror legs of every element. The locked stretch
+row ``dc_range`` runs the ``ac`` bench at 2 uA and 3.0 V with the bench's
+tuning current doubled above 1.5 uA, as the 2 uA code does on chip. With the
+2 uA code the lower cutoff at 2 uA lies near 3.0 to 3.8 kHz, because the
+MEPR's conductance doubles with its current; no row bounds it.
+
+13. Layout
 ==========
 
 The MEPR is drawn by ``layout/mepr.tcl`` as one row of 16 element columns in a

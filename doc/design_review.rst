@@ -259,10 +259,11 @@ The table lists every finding by its key.
        or a nodeset warning (``tests/test_post.py``). Every bench converged
        at every corner with the solver its deck names (runs ``build/r3``,
        ``build/r4`` and ``build/r6``), and ``ac`` at 0 and 1 uA. At 0.3 uA
-       the operating point of ``ac`` and ``noise`` falls back at slow with
-       either solver (hand runs of the operating point alone), though a dc
-       sweep of the photocurrent passes through it smoothly; this stands
-       open in the pending list (failure notes 1.24). The mismatch rows and
+       the operating point of ``ac`` and ``noise`` fell back at slow with
+       either solver (failure notes 1.24). Both benches now start from the
+       last point of a sweep of the photocurrent from the dark wherever they
+       have a DC current, and at 0.3 uA at slow they converge (240.1
+       fA/rtHz, hand run ``build/sstest``; failure notes 5.3). The mismatch rows and
        the eight-element MEPR runs are in section 2; the schematic MEPR, with
        16 and with 8 elements, ran at tt only, which the pending list also
        names.
@@ -329,6 +330,85 @@ The table lists every finding by its key.
        not met; it stands in the pending list. The new rows add three
        mismatch rows of 8 transient runs each and the slew-path bench at
        every corner, and no row, corner or sample was dropped.
+   * - S12
+     - In the dark, automatic ranging runs the code to its floor, where the
+       MEPR legs, wake sinks and Ra legs lose their bias, and after a 0 to
+       1 uA step the MEPR cannot carry the current for about 18 ms.
+     - high
+     - No automatic ranging. The code is a register value, trimmed once per
+       die and held, and the DAC comes up at its nominal code 77.
+     - Rows ``trim_settling``, ``trim_recovery``, ``trim_settling_fall``,
+       ``trim_recovery_fall`` and ``trim_recovery_flash`` at the trimmed code
+       at every corner, and ``startup_dac`` and ``startup_loop_dac`` at the
+       power-on code: all met (the clean-clone CI run of commit 7436020). The 0 to 1 uA step
+       recovers in 1.50 to 2.93 ms with ``out`` within 0.009 mV of its
+       baseline from 5 ms on, the falling step in 0.56 to 1.47 ms and the
+       flash in 1.72 to 3.44 ms. Start-up at code 77 takes 53.9 to 84.1 us
+       for the bias lines, the DAC's line and ``itune``, and 1.01 to 1.75 ms
+       for the loop.
+   * - S13
+     - f_low moves 2.3 to 4 times as much as the tuning current, and a bias
+       line of Vgs/R is good to about 25 %, so a fixed code loses the loop at
+       -25 % and puts f_low at 3.1 to 3.5 kHz at +25 %.
+     - high
+     - The code is trimmed once per die at 27 C and 3.3 V, on the corner's
+       process and the sample's mismatch, to the chord of 0.48 V at 1 uA, and
+       the 2 uA code to the same chord with 2 uA flowing
+       (``eletia/trim.py``). The LSB is 0.25 uA / 77, and the trimmed codes
+       must keep 20 % of the range spare at both ends (1 uA code at least 51,
+       2 uA code at most 204).
+     - Rows ``trim_f_low``, ``trim_peaking`` (0 and 1 uA), ``trim_noise``,
+       ``trim_zt_100k``, ``trim_zt_2u``, ``trim_code_1u``, ``trim_code_2u``
+       and ``trim_lsb`` at every corner, and ``trim_f_low_mismatch`` on 20
+       trimmed samples at tt: all met (the clean-clone CI run of commit 7436020). The trimmed
+       codes are 68 to 83 for 1 uA and 156 to 190 for 2 uA, the LSB 1.20 to
+       1.47 % of the trimmed current. f_low lies at 1.28 to 1.74 kHz against
+       1.27 to 1.93 kHz with the bench's 0.25 uA, and 1.66 to 1.73 kHz over
+       the 20 trimmed samples. The noise is 221 to 248 fA/rtHz, of which the
+       DAC's own share is 2.6 to 2.9 fA/rtHz, Zt 0.91 to 1.11 MOhm at 1 uA and
+       at 2 uA and 3.0 V, and the peaking at most 0.069 dB.
+   * - S14
+     - A code step is itself an overload: one LSB of a 6-bit DAC with 1 uA
+       flowing is a 62.5 nA step, and a range change is a 1 uA step.
+     - high
+     - The LSB is 1.2 to 1.5 % of the trimmed current, codes change only by
+       a register write, and a range change is treated as an overload that
+       recovers as the settle row does.
+     - Rows ``code_step_swing``, ``code_step_settling`` and
+       ``range_change_recovery`` at slow_hot (``code_step``): all met (the clean-clone CI run of commit 7436020).
+       The one-LSB write moves ``vint`` at most 115 mV from ``vmid`` and
+       leaves ``out`` within 0.003 mV of its baseline 5 ms after it, and the
+       loop is back 3.19 ms after the range change with 2 uA flowing.
+   * - S15
+     - The kit's standard cells run from 1.2 V and the TIA from 3.0 to
+       3.6 V, so logic cannot drive the DAC without level shifters, and
+       before the core supply or reset the code is undefined.
+     - high
+     - The level shifters and a power-on default of the nominal code held in
+       the vdd domain come with the register logic, which is not built yet.
+       The benches drive the code pins from sources at vdd and vss, and
+       start-up runs at the power-on code.
+     - Not built; ``level_shift`` and ``tune_ctrl`` stand in the pending
+       list. ``startup_dac`` covers the DAC's start-up at the power-on code.
+   * - S16
+     - A 1 MHz clock in the analog benches breaks the CI time.
+     - medium
+     - No analog bench runs a clock. The code is held by static sources, or
+       stepped once by the bench's drivers, and every new bench has a time
+       limit. The existing benches were made cheaper without a row, corner,
+       sample or tolerance fewer (startup 5 us step limit on the solver's own
+       points, stab_path by superposition, the model's block decks split,
+       mepr_alone in 10 mV steps, pulse with a 50 ns step limit).
+     - ``.ci/run`` on a clean clone with an empty HOME took 1249 s at
+       commit 7436020, with ``make pulse`` ahead of ``make test``, and its
+       benches 128 CPU-minutes, summed over the run folders from each run's
+       start to its last file: dac 29, trim_lowcut 12, startup 11, trim 9,
+       flash 9, ac 9, trim_recover 8.5, settle and settle_fall 7.4 each, and
+       the rest 25 CPU-minutes. Against 9100 CPU-seconds (152 minutes) before
+       the DAC, the old benches fell to 68 CPU-minutes. Neither the 100
+       CPU-minutes nor, by 49 s, the 20 minutes were met, and S16 stands in
+       the pending list with the attempts in the failure notes, section
+       5.7.
 
 2. The servo before and after
 =============================

@@ -775,3 +775,24 @@ out its gate line, ``pgate``, and the DAC holds the mirror of its own line
 (MPL). The TIA alone is the circuit it was before the DAC, and at slow every
 one of those benches gives the figures it gave then (``stab_integrator``
 68.418 degrees, run ``build/t/slowcheck4``).
+
+5.7 CI time
+-----------
+Three attempts on the time of ``.ci/run`` were made, and none reached the
+aim of 100 CPU-minutes of benches. First, the existing benches were made
+cheaper with no row, corner, sample or tolerance fewer: startup with a 5 us
+step limit on the solver's own points in place of a 0.5 us limit and a 20 ns
+record (123 to 52 CPU-s a run), stab_path by superposition of three ac
+analyses in place of twelve (232 to 56 CPU-s at slow), the model's block
+decks split (182 to 52 CPU-s at slow), mepr_alone in 10 mV steps and pulse
+with a 50 ns step limit, and one OpenBLAS thread for each post-processing
+run. The operating points, 9 to 12 s each with gmin stepping, and the
+settle, settle_fall and flash decks with reltol 1e-5 and their 1 us step
+limit were left as they are, and the old benches fell from about 152 to 68
+CPU-minutes. Second, every new bench starts its decks from warm operating
+points where it can (the trim search at 1.2 s an operating point, the ac and
+noise decks from a sweep at 11 to 15 s a run). Third, the dac bench became
+one dc sweep in place of an operating point for each code (8 to 10 minutes
+to 10 to 40 s a run). The CI run of commit 7436020 on a clean clone then took
+1249 s and its benches 128 CPU-minutes, the dac bench 29 of them over its 84
+runs of 20 mismatch samples and the nominal run at four corners.

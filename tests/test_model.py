@@ -169,7 +169,7 @@ def test_nodesets_follow_the_netlist_names():
     assert "v(xmc.xe1.g)" in hierarchical and "xe1_g" not in hierarchical
 
 
-TOP = """.subckt tia vdd vss in itune out outdc nbias_dac
+TOP = """.subckt tia vdd vss in itune out outdc pbias_dac
 xota vdd vss vin in vint nb_ota ota_int
 XCi vint in cap_cmim w=31.6u l=31.6u m=1
 XCWin in vss cparasitic C=100f
@@ -186,7 +186,7 @@ def test_top_level_passives_keep_ci_and_the_wire_loads_but_no_block():
 
 
 def test_photodiode_lines_from_the_fixture():
-    fixture = "Cpd in 0 5p\nDpd 0 in photodiode\n.model photodiode d (cjo=0.2p)\nXdut vdd 0 in itune out outdc nbias_dac tia\nCout out 0 5p\n"
+    fixture = "Cpd in 0 5p\nDpd 0 in photodiode\n.model photodiode d (cjo=0.2p)\nXdut vdd 0 in itune out outdc pbias_dac tia\nCout out 0 5p\n"
     assert [line.split()[0] for line in characterise.photodiode(fixture)] == ["Cpd", "Dpd", ".model"]
     with pytest.raises(MeasureError):
         characterise.photodiode("Cout out 0 5p\n")

@@ -26,10 +26,11 @@ chord at 1 uA is that of the typical die, and a second trimmed code of about
            16 elements, itune                      (outdc = vin + chord)
 
  [bias]  vin, vmid = vin + 0.2 V from the reference current,
-         four 10 uA bias lines, start-up
+         three 10 uA bias lines, the gate line pbias_dac, start-up
 
- [tune_dac]  code7..code0 --> itune into the MEPR and Ra, from the fourth
-             line: 1x and 16x PMOS units, current-steered, gate line buffer
+ [tune_dac]  code7..code0 --> itune into the MEPR and Ra, from a 10 uA
+             line of its own off pbias_dac: 1x and 16x PMOS units,
+             current-steered, gate line buffer
 ```
 
 The photodiode draws its current out of `in`. The folded-cascode OTA integrates
@@ -162,12 +163,20 @@ make layout
 make picture
 ```
 
-Run the ac and noise benches and remake the datasheet plots in `doc/`,
-`zt.png` at the four corners and `noise.png` at tt, from the runs in
-`build/plots`:
+Run the ac, noise and dac benches and remake the datasheet plots in `doc/`,
+`zt.png` at the four corners, `noise.png` at tt and `dac.png` (output current
+and DNL against code) at tt, from the runs in `build/plots`:
 
 ```
 make plots
+```
+
+Trim the DAC code of one die and run the TIA at its trimmed codes, here at
+slow_hot (the codes and every figure go to the run's `command.log`, the
+search's steps to its `trim.log`):
+
+```
+signoff sim signoff/eletia.toml trim --corner slow_hot
 ```
 
 Run one bench at a corner crossing that the locked corners leave out, as the
@@ -224,7 +233,7 @@ come with the machine image, and `.ci/run` stops if one is missing.
 | `xschem/` | One schematic per block with its symbol, and the `xschemrc` |
 | `benches/` | One ngspice deck per bench, with the shared photodiode fixture and nodesets, and `crossings.toml`, the corner crossings for one-off runs |
 | `layout/` | Magic script of the common-centroid MEPR, and the script of its picture |
-| `eletia/` | Measurement code (spot noise, band edges, peaking, phase margin, pulse, settling, start-up), the model (`model.py`), its command bench (`characterise.py`), its records and the datasheet tables |
+| `eletia/` | Measurement code (spot noise, band edges, peaking, phase margin, pulse, settling, start-up, DAC linearity), the model (`model.py`), its command bench (`characterise.py`), the command benches of the ac and noise decks (`smallsignal.py`) and of the trim (`trim.py`) with their run helpers (`runs.py`), the records and the datasheet tables |
 | `tests/` | pytest tests with known answers, the run folders they read in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | The configurations of the TIA and of the drawn MEPR, the copies of the locked limits, and the pending list |
 | `doc/` | Datasheet with its generated tables and plots, model records, design review, failure notes, corner crossings, MEPR characterisation, layout picture |

@@ -143,16 +143,14 @@ figure from ``.noise`` on the whole TIA and the model's error, from the
 Input noise at 100 kHz against DC current is shown below, from the model
 (lines) and from ``.noise`` on the transistors at 0, 0.3 and 1 uA (dots). The
 figures are in ``noise_current.csv`` beside this document, from ``make
-records`` at commit d1d7987, with the servo before its change of the failure
-notes, sections 1.18 to 1.25. The record was not made again for the present
-servo: at slow the noise run at 0.3 uA falls back to a transient operating
-point (``make records``, run ``build/records/noise``, at commit e9c93bc), which
-stands in ``signoff/pending``. At 0 and 1 uA and at the other corners at
-0.3 uA the same run gave the transistors' noise at 100 kHz; at 1 uA it is
-1.2 to 1.5 % above the old servo's at every corner (eletia design review,
-section 2). At the time
-of the record the model read 3 to 8 % above the transistors over the whole
-range, and every corner met the noise limit at 1 uA.
+records`` at commit e43eaec (runs ``build/records/model`` and
+``build/records/noise``). The noise bench now starts from a sweep of the
+photocurrent wherever it has a DC current, so the point at 0.3 uA at slow,
+which fell back to a transient operating point before, is in the record. The
+transistors give 276, 264 and 237 fA/rtHz at 0, 0.3 and 1 uA at tt, and 296
+fA/rtHz at 0 uA at fast, the highest of the record. The model reads 0.4 to 5.5 %
+above the transistors over the whole range, and every corner meets the noise
+limit at 1 uA.
 
 .. image:: noise_current.png
 
@@ -243,7 +241,7 @@ The integrator's swing-limited dynamic range is shown below: the largest sine
 input current at each frequency that keeps ``vint`` within its measured swing
 (where the gain of a gain-of-ten stage stays above 90 %), in rms, over the rms
 input noise between the band edges. It comes from the model (``make records``
-at commit e9c93bc, run ``build/records/model``, ``dynamic_range.csv``). At
+at commit e43eaec, run ``build/records/model``, ``dynamic_range.csv``). At
 100 kHz it is 60.9 dB at tt and 56.5 dB at fast, where the swing is smallest.
 
 .. image:: dynamic_range.png

@@ -63,17 +63,18 @@ The table gives every row of the specification and the project's own rows,
 with the smallest, typical (tt) and largest figure over the four locked
 corners, or over a row's mismatch samples. It is written by
 `eletia/datasheet.py` (`make datasheet`) from the release run, `signoff run
-signoff/eletia.toml --release`, made on a clean clone of commit 49a569c after
+signoff/eletia.toml --release`, made on a clean clone of commit e43eaec after
 `.ci/run` had passed there with an empty HOME, and the datasheet,
 `doc/datasheet.rst`, section 4, holds the same table with the noise breakdown
 and the model's parameters from the same run. The corners are tt (3.3 V,
 27 C), slow (ss, 3.0 V, -40 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs)
-and fast (ff, 3.6 V, 85 C, bcs). Every figure comes from ngspice with the MEPR
-extracted from its layout and the other four blocks as schematic netlists
-with estimated wire loads, except `model_noise`, which compares the model of
-`eletia/model.py` with that netlist. signoff's own table labels every row "on
-the schematic", because four of the five blocks are schematics; its notes and
-the runs' netlists show the extracted MEPR.
+and fast (ff, 3.6 V, 85 C, bcs). Every figure of the TIA comes from ngspice
+with the MEPR extracted from its layout and the other blocks as schematic
+netlists with estimated wire loads, except `model_noise`, which compares the
+model of `eletia/model.py` with that netlist. The DAC is a schematic, and the
+`dac` bench loads it with the MEPR's 16 tuning diodes. signoff's own table
+labels every row "on the schematic", because most blocks are schematics; its
+notes and the runs' netlists show the extracted MEPR.
 
 | Row | Corners | Min | Typ (tt) | Max | Limit | Unit | State (source) |
 |---|---|---|---|---|---|---|---|
@@ -85,21 +86,21 @@ the runs' netlists show the extracted MEPR.
 | noise_100k | tt, slow, slow_hot, fast | 213 | 237 | 257 | <= 300 | fA/rtHz | met (schematic, MEPR extracted) |
 | noise_100k_typical | tt | 237 | 237 | 237 | <= 180 | fA/rtHz | missed, stretch (schematic, MEPR extracted) |
 | settling | tt, slow, slow_hot, fast | 0.00166 | 0.00194 | 0.00928 | <= 10 | mV | met (schematic, MEPR extracted) |
-| dc_range | tt, slow, slow_hot, fast |  |  |  | 0.8 to 1.2 | MOhm | no value, stretch |
+| dc_range | tt, slow, slow_hot, fast | 0.913 | 1.01 | 1.11 | 0.8 to 1.2 | MOhm | met, stretch (schematic, MEPR extracted) |
 | pulse_typical | tt | 0.947 | 0.947 | 0.947 | 0.8 to 1.2 |  | met (schematic, MEPR extracted) |
 | pulse | tt, slow, slow_hot, fast | 0.856 | 0.947 | 1.07 | 0.8 to 1.2 |  | met (schematic, MEPR extracted) |
 | pm_integrator | tt, slow, slow_hot, fast | 65.0 | 68.1 | 68.4 | >= 45 | deg | met (schematic, MEPR extracted) |
 | pm_differentiator | tt, slow, slow_hot, fast | 91.2 | 98.7 | 107 | >= 45 | deg | met (schematic, MEPR extracted) |
 | pm_servo | tt, slow, slow_hot, fast | 67.0 | 68.5 | 70.6 | >= 45 | deg | met (schematic, MEPR extracted) |
-| startup | tt, slow, slow_hot, fast | 54.2 | 71.4 | 84.1 | <= 100 | us | met (schematic, MEPR extracted) |
+| startup | tt, slow, slow_hot, fast | 54.2 | 71.3 | 84.1 | <= 100 | us | met (schematic, MEPR extracted) |
 | power | tt | 2.26 | 2.26 | 2.26 | <= 5 | mW | met (schematic, MEPR extracted) |
-| model_noise | tt, slow, slow_hot, fast | 1.71 | 4.76 | 5.60 | <= 20 | % | met (model against schematic, MEPR extracted) |
+| model_noise | tt, slow, slow_hot, fast | 1.71 | 4.74 | 5.55 | <= 20 | % | met (model against schematic, MEPR extracted) |
 | settling_fall | tt, slow, slow_hot, fast | 1.97e-05 | 4.05e-05 | 4.05e-05 | <= 10 | mV | met (schematic, MEPR extracted) |
 | startup_slow_ramp | tt, slow, slow_hot, fast | 0 | 0 | 0 | <= 100 | us | met (schematic, MEPR extracted) |
 | startup_high_supply | tt, slow, slow_hot, fast | 54.2 | 70.9 | 83.1 | <= 100 | us | met (schematic, MEPR extracted) |
 | swing_distortion | tt, slow, slow_hot, fast | 0.0182 | 0.0297 | 0.0533 | <= 1 | % | met (schematic, MEPR extracted) |
 | mepr_chord | tt, slow, slow_hot, fast | 0.386 | 0.421 / 0.481 / 0.546 | 0.573 | <= 1 | V | met (schematic, MEPR extracted) |
-| startup_loop | tt, slow, slow_hot, fast | 990 | 1153 | 1613 | <= 3000 | us | met (schematic, MEPR extracted) |
+| startup_loop | tt, slow, slow_hot, fast | 989 | 1153 | 1612 | <= 3000 | us | met (schematic, MEPR extracted) |
 | supply_rejection | tt, slow, slow_hot, fast | -52.7 | -51.4 | -46.9 | <= -40 | dB | met (schematic, MEPR extracted) |
 | recovery | tt, slow, slow_hot, fast | 1.87 | 2.08 | 2.95 | <= 5 | ms | met (schematic, MEPR extracted) |
 | recovery_fall | tt, slow, slow_hot, fast | 0.601 | 0.901 | 1.47 | <= 5 | ms | met (schematic, MEPR extracted) |
@@ -109,42 +110,95 @@ the runs' netlists show the extracted MEPR.
 | recovery_overshoot | tt, slow, slow_hot, fast | -7.28 | -6.04 | -1.43 | <= 50 | mV | met (schematic, MEPR extracted) |
 | recovery_fall_overshoot | tt, slow, slow_hot, fast | -0.759 | 4.19 | 4.27 | <= 50 | mV | met (schematic, MEPR extracted) |
 | recovery_flash_overshoot | tt, slow, slow_hot, fast | -2.36 | 4.14 | 5.22 | <= 50 | mV | met (schematic, MEPR extracted) |
+| dac_lsb | tt, slow, slow_hot, fast | 3.02 | 3.32 | 3.39 | <= 5 | nA | met (schematic, MEPR tuning input as 16 diodes) |
+| dac_range | tt, slow, slow_hot, fast | 3.31 | 3.31 | 3.31 | >= 3.2 |  | met (schematic, MEPR tuning input as 16 diodes) |
+| dac_nominal | tt, slow, slow_hot, fast | 0.233 | 0.256 | 0.261 | 0.175 to 0.325 | uA | met (schematic, MEPR tuning input as 16 diodes) |
+| dac_supply | tt, slow, slow_hot, fast | 11.6 | 12.7 | 13.0 | <= 30 | uA | met (schematic, MEPR tuning input as 16 diodes) |
+| dac_dnl | 20 samples at tt, slow, slow_hot, fast | 0.0297 |  | 0.253 | <= 0.5 | LSB | met (schematic, MEPR tuning input as 16 diodes) |
+| dac_inl | 20 samples at tt, slow, slow_hot, fast | 0.0263 |  | 0.147 | <= 1 | LSB | met (schematic, MEPR tuning input as 16 diodes) |
+| dac_monotonic | 20 samples at tt, slow, slow_hot, fast | 0.747 |  | 0.988 | >= 0 | LSB | met (schematic, MEPR tuning input as 16 diodes) |
 | offset_mismatch | 20 samples at fast | -0.105 |  | 0.634 | -1 to 1 | mV | met (schematic, MEPR extracted) |
 | recovery_mismatch | 8 samples at slow_hot | 2.62 |  | 3.14 | <= 5 | ms | met (schematic, MEPR extracted) |
 | recovery_fall_mismatch | 8 samples at slow_hot | 1.43 |  | 1.54 | <= 5 | ms | met (schematic, MEPR extracted) |
 | recovery_flash_mismatch | 8 samples at fast | 3.07 |  | 3.28 | <= 5 | ms | met (schematic, MEPR extracted) |
 | startup_loop_mismatch | 8 samples at slow_hot | 1580 |  | 1681 | <= 3000 | us | met (schematic, MEPR extracted) |
 | mepr_chord_mismatch | 20 samples at slow_hot | 0.551 |  | 0.599 | <= 1 | V | met (schematic, MEPR extracted) |
-
-The model meets `model_noise` at every corner (4.8, 4.7, 1.7 and 5.6 % at tt,
-slow, slow_hot and fast, in the same run; the noise breakdown by source is in
-the datasheet, section 6). The drawn MEPR passes its own configuration,
-`signoff/mepr.toml`, with SIGNOFF PASS in its release run on the same clone
-(`signoff run signoff/mepr.toml --release`): no DRC error in the kit's deck,
-an LVS match, the chord row at every corner and the planted layout fault
-caught. The two planted circuit faults of `signoff/eletia.toml`, Ci at half
-its length and the differentiator's Miller capacitor at a tenth of its area,
-are both caught (Zt of 1.82 to 2.25 MOhm, and a phase margin of 32.2 to 36.9
-degrees, at every corner).
+| trim_code_1u | tt, slow, slow_hot, fast | 68.0 | 76.0 | 83.0 | >= 51 |  | met (schematic, MEPR extracted) |
+| trim_code_2u | tt, slow, slow_hot, fast | 156 | 173 | 190 | <= 204 |  | met (schematic, MEPR extracted) |
+| trim_lsb | tt, slow, slow_hot, fast | 1.20 | 1.32 | 1.47 | <= 2 | % | met (schematic, MEPR extracted) |
+| trim_zt_100k | tt, slow, slow_hot, fast | 0.908 | 1.00 | 1.11 | 0.8 to 1.2 | MOhm | met (schematic, MEPR extracted) |
+| trim_f_low | tt, slow, slow_hot, fast | 1.28 | 1.71 | 1.74 | 0.8 to 3.2 | kHz | met (schematic, MEPR extracted) |
+| trim_peaking | tt, slow, slow_hot, fast | 0.0193 | 0.0355 | 0.0686 | <= 1 | dB | met (schematic, MEPR extracted) |
+| trim_noise | tt, slow, slow_hot, fast | 221 | 238 | 248 | <= 300 | fA/rtHz | met (schematic, MEPR extracted) |
+| dac_noise | tt, slow, slow_hot, fast | 2.65 | 2.84 | 2.89 | <= 10 | fA/rtHz | met (schematic, MEPR extracted) |
+| trim_settling | tt, slow, slow_hot, fast | 0.000954 | 0.00192 | 0.00891 | <= 10 | mV | met (schematic, MEPR extracted) |
+| trim_recovery | tt, slow, slow_hot, fast | 1.50 | 2.04 | 2.93 | <= 5 | ms | met (schematic, MEPR extracted) |
+| trim_settling_fall | tt, slow, slow_hot, fast | 2.37e-05 | 3.28e-05 | 4.94e-05 | <= 10 | mV | met (schematic, MEPR extracted) |
+| trim_recovery_fall | tt, slow, slow_hot, fast | 0.558 | 0.894 | 1.47 | <= 5 | ms | met (schematic, MEPR extracted) |
+| trim_recovery_flash | tt, slow, slow_hot, fast | 1.72 | 2.50 | 3.44 | <= 5 | ms | met (schematic, MEPR extracted) |
+| trim_zt_2u | tt, slow, slow_hot, fast | 0.913 | 1.01 | 1.12 | 0.8 to 1.2 | MOhm | met (schematic, MEPR extracted) |
+| trim_f_low_mismatch | 20 samples at tt | 1.66 |  | 1.73 | 0.8 to 3.2 | kHz | met (schematic, MEPR extracted) |
+| code_step_swing | slow_hot | 115 |  | 115 | <= 500 | mV | met (schematic, MEPR extracted) |
+| code_step_settling | slow_hot | 0.00306 |  | 0.00306 | <= 10 | mV | met (schematic, MEPR extracted) |
+| range_change_recovery | slow_hot | 3.19 |  | 3.19 | <= 5 | ms | met (schematic, MEPR extracted) |
+| startup_dac | tt, slow, slow_hot, fast | 53.9 | 83.5 | 84.1 | <= 100 | us | met (schematic, MEPR extracted) |
+| startup_loop_dac | tt, slow, slow_hot, fast | 1007 | 1160 | 1748 | <= 3000 | us | met (schematic, MEPR extracted) |
 
 Every binding row of the specification is met at every corner on the drawn
-MEPR, the loop's recovery included: after a 0 to 1 uA step the loop is back in 1.87 to
-2.95 ms, after a 1 to 0 uA step in 0.60 to 1.47 ms, and its slowest mismatch
-sample at slow_hot in 3.14 ms. Against commit aa870de, whose recovery missed at
-slow_hot, the servo's static offset at 1 uA fell from 18.5 to 22.8 mV to 1.2 to
-6.1 mV, f_low moved by at most 1.4 % and the noise at 100 kHz rose by 1.2 to
-1.5 %; the figures per corner are in the eletia design review, section 2, and
-the attempts in the eletia design failures and fixes, sections 1.18 to 1.25.
+MEPR, and so is every row of the project's own. The stretch row `dc_range`
+is met at 0.91 to 1.11 MOhm with the bench's tuning current doubled at 2 uA,
+as the 2 uA code does on chip, and `noise_100k_typical` (180 fA/rtHz) is
+missed at 236.7 fA/rtHz.
+
+The DAC's code is trimmed once per die at 27 C and 3.3 V to the chord of
+0.48 V at 1 uA, and held at each corner's own temperature and supply. The
+table below gives the trimmed codes and sets the TIA at the trimmed code
+beside the TIA with the bench's 0.25 uA, from the CI run of commit 7436020 on
+a clean clone, whose figures the release run repeats.
+
+| Figure | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| 1 uA code | 76 | 83 | 83 | 68 |
+| 2 uA code | 173 | 190 | 190 | 156 |
+| f_low, trimmed / bench's (kHz) | 1.71 / 1.67 | 1.74 / 1.40 | 1.28 / 1.27 | 1.57 / 1.93 |
+| noise at 100 kHz, trimmed / bench's (fA/rtHz) | 237.6 / 236.7 | 221.3 / 212.7 | 242.7 / 242.4 | 247.7 / 256.8 |
+| DAC's share of the noise (fA/rtHz) | 2.84 | 2.89 | 2.84 | 2.65 |
+| recovery after 0 to 1 uA, trimmed (ms) | 2.04 | 1.50 | 2.93 | 2.62 |
+| start-up at the power-on code, lines / loop (us) | 83.5 / 1160 | 84.1 / 1007 | 83.5 / 1748 | 53.9 / 1329 |
+
+Slow and slow_hot trim to the same codes, because the die is trimmed at
+27 C on the same process. f_low with the trimmed code spans 1.28 to
+1.74 kHz and over 20 trimmed mismatch samples at tt 1.66 to 1.73 kHz. At
+slow_hot a one-LSB write with 1 uA flowing moves `vint` 115 mV from `vmid`
+and leaves `out` within 0.003 mV of its baseline after 5 ms, and the change
+from the 1 uA to the 2 uA code with 2 uA flowing is back in 3.19 ms. The DAC
+keeps its DNL within 0.25 LSB and its INL within 0.15 LSB over 20 mismatch
+samples at each corner.
+
+`.ci/run` on a clean clone with an empty HOME took 1346 s on 8 cores at
+commit e43eaec, and 1249 s at commit 7436020, which still ran `make pulse`
+ahead of `make test`. Both times another worker's DAC simulations, two
+ngspice runs at once, ran beside it for part of the run (from 5 minutes in
+to the end at e43eaec). Its benches used 145 CPU-minutes at e43eaec and 128
+at 7436020, summed over the run folders from each run's start to its last
+file, so with the machine shared those sums are on the high side. That is
+more than the aim of 20 minutes and 100 CPU-minutes; the dac bench is 29 to
+31 CPU-minutes of it over its 84 runs, and the benches of the TIA alone
+dropped from about 152 to 68 CPU-minutes. The CI time stands in
+`signoff/pending` (case S16 of the design review).
 
 Both release runs end with SIGNOFF PASS: `signoff run signoff/eletia.toml
 --release` and `signoff run signoff/mepr.toml --release` on a clean clone of
-commit 49a569c, after `.ci/run` had passed there in 1781 s. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `signoff/pending`, which CI
-prints, holds two items of the design review that no row of the
-specification judges: S7, the operating point at 0.3 uA at slow, where ngspice
-falls back to a transient run (no row runs there, and the noise record of the
-datasheet, section 6, therefore stays from the old servo), and S11, CI taking
-30 minutes against an aim of 20.
+commit e43eaec, after `.ci/run` had passed there. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. The planted faults, Ci at
+half its length, the differentiator's Miller capacitor at a tenth of its
+area, one 16x unit of the DAC's bit 7 tied to the dump, and the MEPR's rails
+joined in its layout, are all caught. `signoff/pending`, which CI prints,
+holds the CI time (case S16 of the design review), the schematic MEPR's runs
+at the corners other than tt (case S7), and the parts of the later work that
+are not built yet: the register logic, the level shifters and power-on
+default, the logic's planted fault, the second channel, and the drawn
+integrator and DAC.
 
 ## Use
 

@@ -399,14 +399,13 @@ The table lists every finding by its key.
        sample or tolerance fewer (startup 5 us step limit on the solver's own
        points, stab_path by superposition, the model's block decks split,
        mepr_alone in 10 mV steps, pulse with a 50 ns step limit).
-     - ``.ci/run`` on a clean clone with an empty HOME took 1249 s at
-       commit 7436020, with ``make pulse`` ahead of ``make test``, and its
-       benches 128 CPU-minutes, summed over the run folders from each run's
-       start to its last file: dac 29, trim_lowcut 12, startup 11, trim 9,
-       flash 9, ac 9, trim_recover 8.5, settle and settle_fall 7.4 each, and
-       the rest 25 CPU-minutes. Against 9100 CPU-seconds (152 minutes) before
-       the DAC, the old benches fell to 68 CPU-minutes. Neither the 100
-       CPU-minutes nor, by 49 s, the 20 minutes were met, and S16 stands in
+     - ``.ci/run`` on a clean clone with an empty HOME took 1106 s at
+       commit 5582b51 with the machine to itself, and its benches 116
+       CPU-minutes, summed over the run folders from each run's start to its
+       last file: dac 26, trim_lowcut, startup, flash and ac about 9 to 11
+       each, trim and trim_recover about 8 each. Against 9100 CPU-seconds
+       (152 minutes) before the DAC, the old benches fell to 68 CPU-minutes.
+       The 20 minutes are met, the 100 CPU-minutes are not, and S16 stands in
        the pending list with the attempts in the failure notes, section
        5.7.
 

@@ -175,17 +175,15 @@ from the 1 uA to the 2 uA code with 2 uA flowing is back in 3.19 ms. The DAC
 keeps its DNL within 0.25 LSB and its INL within 0.15 LSB over 20 mismatch
 samples at each corner.
 
-`.ci/run` on a clean clone with an empty HOME took 1346 s on 8 cores at
-commit e43eaec, and 1249 s at commit 7436020, which still ran `make pulse`
-ahead of `make test`. Both times another worker's DAC simulations, two
-ngspice runs at once, ran beside it for part of the run (from 5 minutes in
-to the end at e43eaec). Its benches used 145 CPU-minutes at e43eaec and 128
-at 7436020, summed over the run folders from each run's start to its last
-file, so with the machine shared those sums are on the high side. That is
-more than the aim of 20 minutes and 100 CPU-minutes; the dac bench is 29 to
-31 CPU-minutes of it over its 84 runs, and the benches of the TIA alone
-dropped from about 152 to 68 CPU-minutes. The CI time stands in
-`signoff/pending` (case S16 of the design review).
+`.ci/run` on a clean clone with an empty HOME took 1106 s (18 min 26 s) on
+8 cores at commit 5582b51, with nothing else running on the machine, and its
+benches used 116 CPU-minutes, summed over the run folders from each run's
+start to its last file. The 20 minutes are met, the 100 CPU-minutes are not:
+the dac bench takes 26 of them over its 84 runs, and the benches of the TIA
+alone dropped from about 152 to 68 CPU-minutes. The CPU time stands in
+`signoff/pending` (case S16 of the design review). Two earlier runs, at
+commits 7436020 and e43eaec, took 1249 and 1346 s while another worker's
+simulations ran beside them.
 
 Both release runs end with SIGNOFF PASS: `signoff run signoff/eletia.toml
 --release` and `signoff run signoff/mepr.toml --release` on a clean clone of

@@ -793,6 +793,7 @@ CPU-minutes. Second, every new bench starts its decks from warm operating
 points where it can (the trim search at 1.2 s an operating point, the ac and
 noise decks from a sweep at 11 to 15 s a run). Third, the dac bench became
 one dc sweep in place of an operating point for each code (8 to 10 minutes
-to 10 to 40 s a run). The CI run of commit 7436020 on a clean clone then took
-1249 s and its benches 128 CPU-minutes, the dac bench 29 of them over its 84
-runs of 20 mismatch samples and the nominal run at four corners.
+to 10 to 40 s a run). The CI run of commit 5582b51 on a clean clone, with the
+machine to itself, then took 1106 s and its benches 116 CPU-minutes, the dac
+bench 26 of them over its 84 runs of 20 mismatch samples and the nominal run
+at four corners.

@@ -67,10 +67,10 @@ Pin            Direction  Function
 3. Operating conditions
 =======================
 
-Every figure of this datasheet holds under the conditions below. The four
-corners of the tables are tt (typical, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C,
-wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs passives) and fast (ff, 3.6 V,
-85 C, bcs passives).
+Every figure of this datasheet holds under the conditions below unless its
+section narrows them. The four corners of the tables are tt (typical, 3.3 V,
+27 C), slow (ss, 3.0 V, -40 C, wcs passives), slow_hot (ss, 3.0 V, 85 C, wcs
+passives) and fast (ff, 3.6 V, 85 C, bcs passives).
 
 =========================  =================================================
 Condition                  Value
@@ -197,7 +197,10 @@ The reference starts from a supply ramp of 10 us from 0 V. The row
 ``startup`` gives the time until every bias line, ``vin`` and ``vmid`` are
 within 5 % of their working values, ``startup_high_supply`` the same at
 3.6 V, and ``startup_slow_ramp`` after a 10 ms ramp. ``startup_loop`` gives
-the time until the whole TIA, servo included, has settled.
+the time until the whole TIA, servo included, has settled. The rows
+``startup_loop``, ``startup_loop_mismatch`` and ``startup_loop_dac`` are taken
+with no photocurrent. With 1 uA flowing at power-up the loop misses their
+3 ms limit, and no row bounds that case.
 
 10. Mismatch
 ============
@@ -338,8 +341,9 @@ The 2 uA code is 2.26 to 2.29 times the 1 uA code, not twice it, because the
 tuning line also biases the mirror legs of every element. The locked stretch
 row ``dc_range`` runs the ``ac`` bench at 2 uA and 3.0 V with the bench's
 tuning current doubled above 1.5 uA, as the 2 uA code does on chip. With the
-2 uA code the lower cutoff at 2 uA lies near 3.0 to 3.8 kHz, because the
-MEPR's conductance doubles with its current; no row bounds it.
+2 uA code the lower cutoff at 2 uA lies near 3.0 to 3.8 kHz at the four
+corners of section 4, and higher with fast transistors at -40 C, because the
+MEPR's conductance doubles with its current. No row bounds it.
 
 13. Layout
 ==========

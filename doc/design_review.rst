@@ -408,6 +408,12 @@ The table lists every finding by its key.
        The 20 minutes are met, the 100 CPU-minutes are not, and S16 stands in
        the pending list with the attempts in the failure notes, section
        5.7.
+   * - D1
+     - The start-up rows, taken in the dark, were stated for 0 to 1 uA, and
+       the 2 uA lower cutoff beyond its corners.
+     - low
+     - Datasheet sections 3, 9 and 12 and the README name their conditions.
+     - Words only.
 
 2. The servo before and after
 =============================

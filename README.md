@@ -164,7 +164,7 @@ a clean clone, whose figures the release run repeats.
 | noise at 100 kHz, trimmed / bench's (fA/rtHz) | 237.6 / 236.7 | 221.3 / 212.7 | 242.7 / 242.4 | 247.7 / 256.8 |
 | DAC's share of the noise (fA/rtHz) | 2.84 | 2.89 | 2.84 | 2.65 |
 | recovery after 0 to 1 uA, trimmed (ms) | 2.04 | 1.50 | 2.93 | 2.62 |
-| start-up at the power-on code, lines / loop (us) | 83.5 / 1160 | 84.1 / 1007 | 83.5 / 1748 | 53.9 / 1329 |
+| start-up at the power-on code with no photocurrent, lines / loop (us) | 83.5 / 1160 | 84.1 / 1007 | 83.5 / 1748 | 53.9 / 1329 |
 
 Slow and slow_hot trim to the same codes, because the die is trimmed at
 27 C on the same process. f_low with the trimmed code spans 1.28 to

@@ -405,9 +405,10 @@ The table lists every finding by its key.
        last file: dac 26, trim_lowcut, startup, flash and ac about 9 to 11
        each, trim and trim_recover about 8 each. Against 9100 CPU-seconds
        (152 minutes) before the DAC, the old benches fell to 68 CPU-minutes.
-       The 20 minutes are met, the 100 CPU-minutes are not, and S16 stands in
-       the pending list with the attempts in the failure notes, section
-       5.7.
+       The 20 minutes were met there, the 100 CPU-minutes were not. The
+       clean-clone run of commit cb09d87 took 2947 s on a slower machine
+       with the same benches. S16 stands in the pending list with the
+       attempts in the failure notes, section 5.7.
    * - D1
      - The start-up rows, taken in the dark, were stated for 0 to 1 uA, and
        the 2 uA lower cutoff beyond its corners.

@@ -178,12 +178,15 @@ samples at each corner.
 `.ci/run` on a clean clone with an empty HOME took 1106 s (18 min 26 s) on
 8 cores at commit 5582b51, with nothing else running on the machine, and its
 benches used 116 CPU-minutes, summed over the run folders from each run's
-start to its last file. The 20 minutes are met, the 100 CPU-minutes are not:
+start to its last file. The 20 minutes were met there, the 100 CPU-minutes
+were not:
 the dac bench takes 26 of them over its 84 runs, and the benches of the TIA
 alone dropped from about 152 to 68 CPU-minutes. The CPU time stands in
 `signoff/pending` (case S16 of the design review). Two earlier runs, at
 commits 7436020 and e43eaec, took 1249 and 1346 s while another worker's
-simulations ran beside them.
+simulations ran beside them. The clean-clone run of commit cb09d87 took
+2947 s with the same benches on a slower machine, where the startup deck at
+tt alone takes 110 CPU-s against 52, so the 20 minutes are not met there.
 
 Both release runs end with SIGNOFF PASS: `signoff run signoff/eletia.toml
 --release` and `signoff run signoff/mepr.toml --release` on a clean clone of
